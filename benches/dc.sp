@@ -1,0 +1,48 @@
+picorail dc: VOUT at the reset code, read at the end of a transient from power-up
+.include circuits/picorail.spice
+
+* SUPPLIES
+* VAUX first, then VIN, each with a 2 us ramp
+Vin vin_src 0 PWL(0 0 2u 0 4u {vdd})
+Rin vin_src vin 0.1
+Vaux vaux_src 0 PWL(0 0 2u {vaux})
+Raux vaux_src vaux 1
+
+* REFERENCE AND BIAS
+Vref vref_src 0 1.0
+Rref vref_src vref 1k noisy=0
+Ibias vaux ibias 2u
+Rbias vaux ibias 1g noisy=0
+
+* TRIM PINS
+* reset held through the ramps and released once VOUT is up; no code is loaded
+Vrst rst_src 0 PWL(0 0 8u 0 8.002u 1.2)
+Rrst rst_src trim_rst_n 1k
+Rload_pin trim_load 0 1k
+Rc4 trim_code4 0 1k
+Rc3 trim_code3 0 1k
+Rc2 trim_code2 0 1k
+Rc1 trim_code1 0 1k
+Rc0 trim_code0 0 1k
+
+* LOAD
+* 50 pF in seven MIM plates, each under the 8 pF that the kit draws; the current source starts once the rails are up
+XCl1 vout 0 cap_cmim w=68.95u l=68.95u
+XCl2 vout 0 cap_cmim w=68.95u l=68.95u
+XCl3 vout 0 cap_cmim w=68.95u l=68.95u
+XCl4 vout 0 cap_cmim w=68.95u l=68.95u
+XCl5 vout 0 cap_cmim w=68.95u l=68.95u
+XCl6 vout 0 cap_cmim w=68.95u l=68.95u
+XCl7 vout 0 cap_cmim w=68.95u l=68.95u
+Iload vout 0 PWL(0 0 6u 0 7u {iload})
+Rsense vout vsense 0.1
+
+XDUT vin vaux 0 vout vsense vref ibias trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
++ trim_load trim_rst_n picorail
+
+.control
+save v(vout)
+tran 10n 20u
+meas tran vout_v avg v(vout) from=18u to=20u
+.endc
+.end

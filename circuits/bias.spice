@@ -1,0 +1,33 @@
+* picorail bias: mirrors of the 2 uA ibias into the EA, SVSA and push-pull biases
+.subckt bias vaux gnd ibias pb ncas pcas ibn_sv ibn_pp
+
+* INPUT DIODE
+* unit NMOS W/L = 0.5 runs at Vov near 0.3 V, so mirrors keep their ratio against offset
+XMN0 ibias ibias gnd gnd sg13_hv_nmos w=2u l=4u
+
+* TAIL AND LOAD REFERENCE
+XMN1 pb ibias gnd gnd sg13_hv_nmos w=2u l=4u
+XMP1 pb pb vaux vaux sg13_hv_pmos w=2u l=4u
+
+* NMOS CASCODE BIAS
+* two stacked diodes put the folding nodes near 0.9 V, well clear of the sinks' Vdsat
+XMP2 ncas pb vaux vaux sg13_hv_pmos w=2u l=4u
+XMN2 ncas ncas nstack gnd sg13_hv_nmos w=4u l=2u
+XMN3 nstack nstack gnd gnd sg13_hv_nmos w=2u l=4u
+
+* PMOS CASCODE BIAS
+* narrow diode: VSG = Vth + Vov(cascode) + Vov(load) + 0.1 V, the wide-swing bias
+XMN4 pcas ibias gnd gnd sg13_hv_nmos w=2u l=4u
+XMP4 pcas pcas vaux vaux sg13_hv_pmos w=1u l=3u
+
+* SPIKE PATH BIAS SINKS
+XMN5 ibn_sv ibias gnd gnd sg13_hv_nmos w=2u l=4u
+* 1/8 of a unit: 0.25 uA for the push-pull diodes
+XMN6 ibn_pp ibias gnd gnd sg13_hv_nmos w=1u l=16u
+
+* WIRE ESTIMATES
+Cw1 ibias gnd 5f
+Cw2 pb gnd 5f
+Cw3 ncas gnd 5f
+Cw4 pcas gnd 5f
+.ends bias

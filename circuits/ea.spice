@@ -1,0 +1,38 @@
+* picorail error amplifier: folded cascode, PMOS input, single-ended output on the pass gate
+* fb drives the inverting input, so out rises when fb falls
+.subckt ea vaux gnd inp inn out nb pb ncas pcas
+
+* TAIL
+* 30 uA, 15 units of the bias PMOS
+XMT tail pb vaux vaux sg13_hv_pmos w=30u l=4u ng=3
+
+* INPUT PAIR
+* W/L = 100 keeps the pair near weak inversion, gm about 0.3 mS, and large for offset and 1/f
+XM1 fold_l inp tail tail sg13_hv_pmos w=100u l=1u ng=10
+XM2 fold_r inn tail tail sg13_hv_pmos w=100u l=1u ng=10
+
+* FOLDING SINKS
+* 30 uA each, 15 units, long L keeps their gm and noise below the pair's
+XM3 fold_l nb gnd gnd sg13_hv_nmos w=30u l=4u ng=3
+XM4 fold_r nb gnd gnd sg13_hv_nmos w=30u l=4u ng=3
+
+* NMOS CASCODES
+XM5 mir ncas fold_l gnd sg13_hv_nmos w=40u l=1u ng=4
+XM6 out ncas fold_r gnd sg13_hv_nmos w=40u l=1u ng=4
+
+* PMOS CASCODE MIRROR
+* low-voltage cascode mirror: Vov near 0.2 V on the loads and 0.1 V on the cascodes
+* leaves the output 0.4 V below vaux, for the 2.45 V gate at slow and cold
+XM7 src_l mir vaux vaux sg13_hv_pmos w=42u l=2u ng=4
+XM8 src_r mir vaux vaux sg13_hv_pmos w=42u l=2u ng=4
+XM9 mir pcas src_l vaux sg13_hv_pmos w=80u l=1u ng=8
+XM10 out pcas src_r vaux sg13_hv_pmos w=80u l=1u ng=8
+
+* WIRE ESTIMATES
+Cw1 tail gnd 10f
+Cw2 fold_l gnd 10f
+Cw3 fold_r gnd 10f
+Cw4 mir gnd 10f
+Cw5 src_l gnd 5f
+Cw6 src_r gnd 5f
+.ends ea

@@ -1,0 +1,133 @@
+"""Figures computed from ngspice output: loop gain by double injection and load-step response."""
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# RAW DATA
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file written with `columns` vectors; returns x and a list of y arrays.
+
+    wrdata writes each vector as an (x, y) pair of columns, or (x, re, im) for complex data.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if data.size == 0:
+        raise MeasureError(f"{path} holds no data")
+    width = data.shape[1]
+    if width == 2 * columns:
+        step, complex_data = 2, False
+    elif width == 3 * columns:
+        step, complex_data = 3, True
+    else:
+        raise MeasureError(f"{path} has {width} columns, expected {2 * columns} or {3 * columns}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a non-finite value")
+    x = data[:, 0]
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{path}: the sweep variable is not increasing")
+    values = []
+    for index in range(columns):
+        base = index * step
+        if complex_data:
+            values.append(data[:, base + 1] + 1j * data[:, base + 2])
+        else:
+            values.append(data[:, base + 1])
+    return x, values
+
+
+# LOOP GAIN
+
+def loop_gain(v_driver_vinj, i_vinj_iinj):
+    """Loop gain T from a voltage-injection and a current-injection run at one break.
+
+    The injection source Vinj has its positive end on the loop input (vsense) and its negative end
+    on the driving node (vout); the current source injects into the driving node.
+    v_driver_vinj: v(vout) with Vinj at 1 and Iinj at 0.
+    i_vinj_iinj: i(Vinj) with Vinj at 0 and Iinj at 1.
+    Returns T with the negative-feedback sign positive.
+    """
+    v_driver = np.asarray(v_driver_vinj, dtype=complex)
+    i_probe = np.asarray(i_vinj_iinj, dtype=complex)
+    voltage_ratio = -v_driver / (v_driver + 1.0)
+    current_ratio = (1.0 + i_probe) / (-i_probe)
+    return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
+
+
+def phase_margin(frequency, gain):
+    """Worst phase margin over every unity-gain crossing, and the frequency of that crossing."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(gain)
+    phase = np.unwrap(np.angle(gain))
+    crossings = np.nonzero((magnitude[:-1] >= 1.0) & (magnitude[1:] < 1.0))[0]
+    if crossings.size == 0:
+        raise MeasureError("the loop gain never falls through unity in the swept range")
+    worst = None
+    for index in crossings:
+        low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+        share = low / (low - high)
+        log_f = np.log(frequency[index]) + share * (np.log(frequency[index + 1]) - np.log(frequency[index]))
+        angle = phase[index] + share * (phase[index + 1] - phase[index])
+        margin = 180.0 + math.degrees(angle)
+        margin = (margin + 180.0) % 360.0 - 180.0
+        if worst is None or margin < worst[0]:
+            worst = (margin, math.exp(log_f))
+    return worst
+
+
+def gain_at(frequency, gain, at):
+    """Complex loop gain at one frequency, interpolated on a log axis."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at} Hz lies outside the sweep")
+    log_f = np.log(frequency)
+    real = np.interp(math.log(at), log_f, np.real(gain))
+    imag = np.interp(math.log(at), log_f, np.imag(gain))
+    return complex(real, imag)
+
+
+# LOAD STEP
+
+def load_step(time, vout, rise_start, fall_start, settle_window=100e-9, band=0.01):
+    """Droop, overshoot and recovery times of a load step up at rise_start and down at fall_start."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if not time[0] < rise_start < fall_start < time[-1]:
+        raise MeasureError("the load edges lie outside the record")
+    if fall_start - rise_start <= settle_window or time[-1] - fall_start <= settle_window:
+        raise MeasureError("no settled window after an edge")
+
+    def average(start, stop):
+        chosen = (time >= start) & (time <= stop)
+        if np.count_nonzero(chosen) < 2:
+            raise MeasureError(f"too few points between {start} and {stop} s")
+        return float(np.mean(vout[chosen]))
+
+    def recovery(edge, stop, final):
+        chosen = (time >= edge) & (time <= stop)
+        outside = np.nonzero(np.abs(vout[chosen] - final) > band)[0]
+        if outside.size == 0:
+            return 0.0
+        last = np.nonzero(chosen)[0][outside[-1]]
+        if last + 1 >= time.size or time[last + 1] > stop:
+            raise MeasureError("VOUT never settles within the band before the next edge")
+        return float(time[last + 1] - edge)
+
+    light = average(rise_start - settle_window, rise_start)
+    heavy = average(fall_start - settle_window, fall_start)
+    final = average(time[-1] - settle_window, time[-1])
+    during_heavy = (time >= rise_start) & (time <= fall_start)
+    after_fall = time >= fall_start
+    return {
+        "droop_mv": 1e3 * (light - float(np.min(vout[during_heavy]))),
+        "overshoot_mv": 1e3 * (float(np.max(vout[after_fall])) - heavy),
+        "recovery_rise_ns": 1e9 * recovery(rise_start, fall_start, heavy),
+        "recovery_fall_ns": 1e9 * recovery(fall_start, time[-1], final),
+    }

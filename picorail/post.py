@@ -1,0 +1,56 @@
+"""Post-processing run by signoff after a bench deck: reads what the deck wrote in SIGNOFF_DIR."""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+
+from picorail import measure
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    return Path(folder) if folder else Path.cwd()
+
+
+def loop(args):
+    frequency, (v_driver, i_probe) = measure.read_wrdata(run_folder() / args.data, 2)
+    gain = measure.loop_gain(v_driver, i_probe)
+    margin, unity = measure.phase_margin(frequency, gain)
+    low = measure.gain_at(frequency, gain, 10.0)
+    print(f"pm_deg = {margin:.3f}")
+    print(f"unity_mhz = {unity / 1e6:.4f}")
+    print(f"gain_10hz_db = {20 * math.log10(abs(low)):.3f}")
+    print(f"loop_sign = {1 if low.real > 0 else -1}")
+
+
+def loadstep(args):
+    time, (vout,) = measure.read_wrdata(run_folder() / args.data, 1)
+    figures = measure.load_step(time, vout, args.rise, args.fall)
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m picorail.post")
+    commands = parser.add_subparsers(dest="command", required=True)
+    loop_parser = commands.add_parser("loop")
+    loop_parser.add_argument("--data", default="loop.dat")
+    loop_parser.set_defaults(handler=loop)
+    step_parser = commands.add_parser("loadstep")
+    step_parser.add_argument("--data", default="loadstep.dat")
+    step_parser.add_argument("--rise", type=float, required=True, help="start of the rising load edge, s")
+    step_parser.add_argument("--fall", type=float, required=True, help="start of the falling load edge, s")
+    step_parser.set_defaults(handler=loadstep)
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except measure.MeasureError as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

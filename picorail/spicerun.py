@@ -1,0 +1,94 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+RESULT_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# ngspice often exits 0 after an aborted analysis, so its own messages are read as well
+FAILURE_PATTERNS = [
+    re.compile(r"^\s*error\b", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"\bfailed!", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's ngspice start-up file can't be found")
+    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise SimulationError(f"the kit's ngspice start-up file is missing: {path}")
+    return path
+
+
+def ensure_spiceinit(workdir):
+    target = Path(workdir) / ".spiceinit"
+    if not target.exists():
+        shutil.copyfile(kit_spiceinit(), target)
+    return target
+
+
+def failures(text):
+    return [line.strip() for line in text.splitlines() if any(p.search(line) for p in FAILURE_PATTERNS)]
+
+
+def run_ngspice(deck, workdir, timeout=3600):
+    """Run one deck in batch in workdir, keep its log beside it, and return the log text."""
+    deck = Path(deck)
+    workdir = Path(workdir)
+    ensure_spiceinit(workdir)
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", str(deck)], cwd=workdir, env=env,
+            capture_output=True, text=True, timeout=timeout,
+        )
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed or not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck.name}: ngspice ran past {timeout} s") from error
+
+    text = done.stdout + "\n" + done.stderr
+    log_path = workdir / (deck.stem + ".log")
+    log_path.write_text(text)
+    if done.returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}, see {log_path}")
+    found = failures(text)
+    if found:
+        raise SimulationError(f"{deck.name}: ngspice reported a failure, see {log_path}: {found[0]}")
+    return text
+
+
+def parse_results(text, names):
+    """Read 'name = number' lines for every wanted name; a missing, repeated or bad value is an error."""
+    wanted = set(names)
+    values = {}
+    for line in text.splitlines():
+        match = RESULT_LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, raw = match.groups()
+        try:
+            value = float(raw)
+        except ValueError:
+            raise SimulationError(f"{name} is not a number: {raw!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is not finite: {raw}")
+        if name in values and values[name] != value:
+            raise SimulationError(f"{name} is printed twice with different values")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"missing from the simulator output: {', '.join(missing)}")
+    return {name: values[name] for name in names}

@@ -1,0 +1,141 @@
+import math
+
+import numpy as np
+import pytest
+
+from picorail import measure
+
+
+# LOOP GAIN
+
+def two_port_runs(frequency, gain, pole_hz, driver_ohm, load_ohm):
+    """Probe readings for an amplifier of gain -A(f) with output resistance driver_ohm into load_ohm."""
+    amplifier = gain / (1 + 1j * frequency / pole_hz)
+    # voltage injection: v(y) = v(a) + 1, (-A v(y) - v(a)) / Rd = v(y) / Rl
+    v_load = (1 / driver_ohm) / (1 / load_ohm + (1 + amplifier) / driver_ohm)
+    v_driver = v_load - 1
+    # current injection of 1 A into the driver side with the probe shorted
+    v_node = 1 / (1 / load_ohm + (1 + amplifier) / driver_ohm)
+    i_probe = -v_node / load_ohm
+    expected = amplifier * load_ohm / (load_ohm + driver_ohm)
+    return v_driver, i_probe, expected
+
+
+def test_loop_gain_matches_loaded_two_port():
+    frequency = np.logspace(0, 8, 400)
+    v_driver, i_probe, expected = two_port_runs(frequency, 1000.0, 1e3, 1e3, 2e3)
+    gain = measure.loop_gain(v_driver, i_probe)
+    assert np.allclose(gain, expected, rtol=1e-9)
+    assert abs(gain[0]) == pytest.approx(1000 * 2 / 3, rel=1e-3)
+
+
+def test_loop_gain_sign_of_positive_feedback_is_negative():
+    frequency = np.logspace(0, 6, 50)
+    v_driver, i_probe, _ = two_port_runs(frequency, -0.5, 1e3, 1e3, 2e3)
+    gain = measure.loop_gain(v_driver, i_probe)
+    assert gain[0].real < 0
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(0, 9, 2000)
+    gain = 1e4 / ((1 + 1j * frequency / 100.0) * (1 + 1j * frequency / 1e6))
+    margin, unity = measure.phase_margin(frequency, gain)
+    # unity near 1 MHz * 0.786; margin = 180 - 90 - atan(f/1 MHz)
+    expected_unity = 786151.0
+    assert unity == pytest.approx(expected_unity, rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(expected_unity / 1e6)), abs=0.3)
+
+
+def test_phase_margin_takes_worst_crossing_in_either_order():
+    frequency = np.logspace(0, 8, 4000)
+    base = 1e3 / (1 + 1j * frequency / 1e3)
+    bump = 1 + 40 * np.exp(-((np.log10(frequency) - 6.5) / 0.1) ** 2) * np.exp(-1j * np.pi / 2)
+    gain = base * bump
+    margin, _ = measure.phase_margin(frequency, gain)
+    margin_reversed, _ = measure.phase_margin(frequency[::-1][::-1], gain)
+    assert margin == margin_reversed
+    assert margin < 80
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(0, 3, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, np.full(10, 100 + 0j))
+
+
+def test_gain_at_rejects_frequency_outside_sweep():
+    frequency = np.logspace(1, 3, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_at(frequency, np.ones(10, dtype=complex), 1.0)
+
+
+# LOAD STEP
+
+def step_record(droop=0.08, overshoot=0.06, tau_rise=100e-9, tau_fall=200e-9):
+    time = np.linspace(0, 6e-6, 6001)
+    vout = np.full_like(time, 1.2)
+    after_rise = (time >= 1e-6) & (time < 3.5e-6)
+    vout[after_rise] -= droop * np.exp(-(time[after_rise] - 1e-6) / tau_rise)
+    vout[after_rise] -= 0.002
+    after_fall = time >= 3.5e-6
+    vout[after_fall] += overshoot * np.exp(-(time[after_fall] - 3.5e-6) / tau_fall)
+    return time, vout
+
+
+def test_load_step_known_answer():
+    time, vout = step_record()
+    figures = measure.load_step(time, vout, 1e-6, 3.5e-6)
+    assert figures["droop_mv"] == pytest.approx(82.0, abs=0.1)
+    assert figures["overshoot_mv"] == pytest.approx(62.0, abs=0.1)
+    # 10 mV band: t = tau * ln(amplitude / band)
+    assert figures["recovery_rise_ns"] == pytest.approx(100 * math.log(80 / 10), abs=2)
+    assert figures["recovery_fall_ns"] == pytest.approx(200 * math.log(60 / 10), abs=2)
+
+
+def test_load_step_edges_not_swapped():
+    time, vout = step_record(tau_rise=50e-9, tau_fall=400e-9)
+    figures = measure.load_step(time, vout, 1e-6, 3.5e-6)
+    assert figures["recovery_rise_ns"] < figures["recovery_fall_ns"]
+    with pytest.raises(measure.MeasureError):
+        measure.load_step(time, vout, 3.5e-6, 1e-6)
+
+
+def test_load_step_slow_recovery_is_reported():
+    time, vout = step_record(tau_rise=1e-6)
+    figures = measure.load_step(time, vout, 1e-6, 3.5e-6)
+    # the settled value is taken just before the next edge, 7 mV short of the final level
+    assert 1400 < figures["recovery_rise_ns"] < 1700
+
+
+def test_load_step_ringing_record_fails():
+    time, vout = step_record()
+    ringing = (time >= 1e-6) & (time < 3.5e-6)
+    vout[ringing] += 0.02 * np.sin(2 * np.pi * 5e6 * time[ringing])
+    with pytest.raises(measure.MeasureError):
+        measure.load_step(time, vout, 1e-6, 3.5e-6)
+
+
+# RAW DATA
+
+def test_read_wrdata_real_and_complex(tmp_path):
+    real = tmp_path / "real.dat"
+    real.write_text(" 0.0 1.0\n 1.0 2.0\n 2.0 3.0\n")
+    x, (y,) = measure.read_wrdata(real, 1)
+    assert list(y) == [1.0, 2.0, 3.0]
+    complex_file = tmp_path / "complex.dat"
+    complex_file.write_text("1 1 2 1 3 4\n10 5 6 10 7 8\n")
+    x, (first, second) = measure.read_wrdata(complex_file, 2)
+    assert first[1] == 5 + 6j and second[0] == 3 + 4j
+
+
+@pytest.mark.parametrize("text", ["", "0 1\n1 nan\n", "0 1 2 3\n", "0 1\nabc def\n", "1 1\n0 2\n"])
+def test_read_wrdata_garbled_fails(tmp_path, text):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, 1)
+
+
+def test_read_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(tmp_path / "absent.dat", 1)
