@@ -3,20 +3,20 @@
 * BIAS CHAIN
 XMP0 ibn ibn vaux vaux sg13_hv_pmos w=10u l=2u ng=5  ; five units take the 0.25 uA sink
 XMP5 nb ibn vaux vaux sg13_hv_pmos w=2u l=2u         ; one unit, 0.05 uA into the NMOS diode
-XMN5 nb nb gnd gnd sg13_hv_nmos w=12.5u l=0.6u ng=2    ; 2.5 units of MT2, which runs 1.9 times denser at VDS 2.2 V
+XMN5 nb nb gnd gnd sg13_hv_nmos w=12.5u l=0.6u ng=2 ; 2.5 MT2 widths: MT2 runs 1.9 times denser at VDS 2.2 V, so it idles near 0.04 uA
 XMN6 bp nb gnd gnd sg13_hv_nmos w=5u l=0.6u    ; same as MT2 and at a similar VDS, so the sides track
-XMP3 bp bp vaux vaux sg13_hv_pmos w=32u l=0.45u ng=4 ; 8 fingers against MT1's 6 bring the PMOS side down to the NMOS side
+XMP3 bp bp vaux vaux sg13_hv_pmos w=20u l=0.45u ng=2 ; 4/3 of MT1, so MT1 idles at 3/4 of the current MN6 copies from MT2
 
 * PMOS SIDE
 XCBP bp vaux cap_cmim w=26u l=26u                    ; 1 pF holds bp while C1's charge passes through R3
-XC1 gp in cap_cmim w=14u l=14u                       ; 0.6 pF, five times MT1's gate when on, so the SVSA swing stays small
-XR3 gp bp gnd rppd w=0.5u l=395u b=0                 ; 400 kohm sets the spike gain with the SVSA gm
-XMT1 gate gp vaux vaux sg13_hv_pmos w=24u l=0.45u ng=3 ; 60 uA at fast_hot from 0.05 uA within a 0.45 V gate step
+XC1 gp in cap_cmim w=14u l=14u                       ; 0.3 pF: with R3 it passes about 3 pC a load edge, what the gate needs, and no more
+XR3 gp bp gnd rppd w=0.5u l=395u b=0                 ; 200 kohm, 60 ns with C1, passes the 100 ns load edge
+XMT1 gate gp vaux vaux sg13_hv_pmos w=15u l=0.45u ng=2 ; wider devices limit-cycled after the falling edge (design notes)
 
 * NMOS SIDE
 XCBN nb gnd cap_cmim w=26u l=26u                     ; 1 pF holds nb while C2's charge passes through R4
-XC2 gn in cap_cmim w=14u l=14u                       ; 0.6 pF, as C1
-XR4 gn nb gnd rppd w=0.5u l=395u b=0                 ; 400 kohm, as R3
+XC2 gn in cap_cmim w=14u l=14u                       ; 0.3 pF, as C1
+XR4 gn nb gnd rppd w=0.5u l=395u b=0                 ; 200 kohm, as R3
 XMT2 gate gn gnd gnd sg13_hv_nmos w=5u l=0.6u  ; L = 0.6 um halves the DIBL of the shortest hv device
 
 * WIRE ESTIMATES
