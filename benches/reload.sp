@@ -15,9 +15,9 @@ Ibias vaux ibias 2u
 Rbias vaux ibias 1g noisy=0
 
 * TRIM PINS
-* code 24 is held on the pins throughout; reset is low through both VOUT ramps and a load
-* edge follows each release
-Vrst rst_src 0 PWL(0 0 0.5u 0 0.502u 1.2 4u 1.2 4.002u 0 16u 0 16.002u 1.2)
+* Code 24 is held on the pins throughout. Reset is asserted 0.2 us before VIN starts to fall and
+* is held through both VOUT ramps, and a load edge follows each release.
+Vrst rst_src 0 PWL(0 0 0.5u 0 0.502u 1.2 3.8u 1.2 3.802u 0 16u 0 16.002u 1.2)
 Rrst rst_src trim_rst_n 1k
 Vld load_src 0 PWL(0 0 1u 0 1.002u 1.2 1.5u 1.2 1.502u 0 17u 0 17.002u 1.2 17.5u 1.2 17.502u 0)
 Rld load_src trim_load 1k
