@@ -1,7 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all test pytest generated signoff sim crossings clean
+.PHONY: all test pytest generated signoff sim clean
 
 all: netlist
 
@@ -24,7 +24,7 @@ test: generated pytest logic-test logic-spice
 
 # SIGN-OFF
 signoff: netlist
-	$(SIGNOFF) run signoff/picorail.toml
+	$(SIGNOFF) run signoff/picorail.toml -j $$(nproc)
 
 # one bench at one corner while designing: make sim BENCH=loadstep CORNER=fast_hot
 BENCH ?= dc

@@ -1,0 +1,46 @@
+# Design notes
+
+Each entry is a failure met while the regulator was brought up, its cause and the fix that stands now. Figures are from the schematic, with junction areas and wire estimates, run by `signoff sim signoff/picorail.toml BENCH --corner CORNER` or by the same decks run alone in ngspice at the corner named.
+
+## Bias
+
+- **VOUT at −0.97 V in the first whole-circuit run.** The EA's nb port, the gate of its folding sinks, was not tied to the bias block's NMOS diode. The ibias pin is now itself that diode node, and the top level wires it to nb.
+- **PMOS cascode bias too high.** The first pcas sat too close to vaux, which left the cascodes of the EA's output mirror too little VSG. The narrow diode (1/3 µm) now sets pcas one threshold plus both overdrives and 0.1 V below vaux.
+
+## Error amplifier
+
+- **DC gain low at fast_hot.** With short cascodes the EA's output resistance fell at 110 °C and the 10 Hz loop gain followed. The NMOS and PMOS cascodes are now 1 µm long.
+
+## Clamp
+
+- **A diode clamp loaded the EA.** The first clamp was a stack of an NMOS diode and a PMOS diode from the gate to vout. At 20 mA it already conducted and pulled VOUT 35 mV low at tt, and at fast_hot it leaked about 0.5 µA, which cut the 10 Hz loop gain to 52 dB. It was replaced by the replica-knee clamp, whose PMOS only conducts above a knee set by a replica of the pass device at its 25 mA density plus an offset.
+- **Start-up peak above 1.32 V.** With a 0.6 V offset (XROFF 74 µm) the gate starts 0.9 V above its 0.1 mA level when VIN arrives after VAUX, and VOUT peaked at 1.3255 V at tt. The offset trades this peak against the clamp's leakage into the EA at fast_hot. It was swept, VAUX first, with the loop bench at fast_hot and 20 mA:
+
+| XROFF length | Offset | Peak, tt | Peak, slow_cold | Peak, fast_hot | 10 Hz loop gain, fast_hot, 20 mA |
+|---|---|---|---|---|---|
+| 36 µm | 0.29 V | 1.2815 V | 1.2878 V | 1.2693 V | not run |
+| 50 µm | 0.41 V | 1.2994 V | 1.2967 V | 1.2839 V | 54.5 dB |
+| 58 µm | 0.47 V | 1.3088 V | 1.2995 V | 1.2916 V | 61.7 dB |
+| 64 µm | 0.51 V | 1.3154 V | 1.3010 V | 1.2971 V | 66.4 dB |
+| 74 µm | 0.60 V | 1.3255 V | 1.3030 V | 1.3059 V | 72 dB, with the first spike stage |
+
+  We kept 58 µm, which meets both the 1.32 V limit and the project's 60 dB loop-gain row, with about 11 mV and 1.7 dB to spare. A clamp with gain of its own, or one that is tight only while VIN − VOUT is small, would widen both margins.
+
+## Spike path
+
+- **Limit cycle after the falling load edge.** The first push-pull stage (0.6 pF and 400 kΩ networks, a 60 µm PMOS) moved 16 to 150 pC onto the gate per edge, against the 3 pC that a load edge needs. At tt VOUT rang up to 1.55 V after the falling edge and never settled. The stage was scaled down to 0.3 pF and 200 kΩ networks, a 15 µm PMOS and a 5 µm NMOS, and it now moves 3.8 pC up and 4.7 pC down in the spike block bench at tt. The peak currents fell with it, to 38.6 µA and 50.4 µA at tt, below the 60 µA the plan set from the gate-charge budget. The spike_peak rows stay in as listed misses.
+
+## Droop at fast_hot
+
+The droop limit is 150 mV. After the scaling above, fast_hot gave 155 mV (overshoot 94.5 mV), while tt gave 120.8 mV and slow_cold 105.3 mV. Three attempts were recorded at fast_hot:
+
+1. PMOS side at 15 µm (the present design): 155 mV.
+2. PMOS side at 24 µm: the run never finished, because the stage went into a large-signal oscillation after the falling edge.
+3. Cz cut from 5 pF to 3 pF, for a faster gate: 159 mV at fast_hot, and tt no longer settled within 1 µs. Reverted.
+
+The row stays open with its best figure, 155 mV. The EA slews the gate at its 30 µA tail current, about 2 V/µs into the gate load, which is close to what the edge needs in 100 ns. A larger tail with a degenerated pair would raise the slew without raising the loop's unity-gain frequency, and is the next thing to try once the whole specification is built.
+
+## Benches
+
+- **The 50 pF load as one capacitor.** The kit's cap_cmim device stops at about 8 pF, so each bench builds the load from seven 68.95 µm plates.
+- **Time step too small in the reload bench.** Reset was asserted in the same nanosecond as VIN began to fall, and ngspice stopped at 4.001 µs with a time step of 1e-20 s on node vin. Reset now falls 0.2 µs earlier, which is also the order the port rules ask for.
