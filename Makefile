@@ -1,11 +1,21 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+APT_PACKAGES := python3-venv python3-numpy python3-scipy python3-pytest python3-matplotlib
 SIGNOFF ?= signoff
 
-.PHONY: all test pytest generated signoff sim clean
+.PHONY: all setup test pytest generated signoff sim clean
 
 all: netlist
 
 include mk/logic.mk
+
+# SETUP
+# Python runs from a venv on Debian's own interpreter with Debian's numpy, scipy and pytest,
+# so nothing depends on HOME or on a user's Python.
+setup:
+	DEBIAN_FRONTEND=noninteractive apt-get update -q > /dev/null
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -q $(APT_PACKAGES) > /dev/null
+	/usr/bin/python3 -m venv --system-site-packages $(VENV)
 
 # GENERATED SOURCES
 circuits/divider.spice: circuits/divider.py
@@ -20,7 +30,7 @@ generated:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: generated pytest logic-test logic-spice
+test: netlist generated pytest logic-test logic-spice
 
 # SIGN-OFF
 signoff: netlist

@@ -24,7 +24,7 @@ Each entry is a failure met while the regulator was brought up, its cause and th
 | 64 µm | 0.51 V | 1.3154 V | 1.3010 V | 1.2971 V | 66.4 dB |
 | 74 µm | 0.60 V | 1.3255 V | 1.3030 V | 1.3059 V | 72 dB, with the first spike stage |
 
-  We kept 58 µm, which meets both the 1.32 V limit and the project's 60 dB loop-gain row, with about 11 mV and 1.7 dB to spare. A clamp with gain of its own, or one that is tight only while VIN − VOUT is small, would widen both margins.
+  58 µm was kept. It meets both the 1.32 V limit and the project's 60 dB loop-gain row, with about 11 mV and 1.7 dB to spare. A clamp with gain of its own, or one that is tight only while VIN − VOUT is small, would widen both margins.
 
 ## Spike path
 
@@ -38,7 +38,7 @@ The droop limit is 150 mV. After the scaling above, fast_hot gave 155 mV (oversh
 2. PMOS side at 24 µm: the run never finished, because the stage went into a large-signal oscillation after the falling edge.
 3. Cz cut from 5 pF to 3 pF, for a faster gate: 159 mV at fast_hot, and tt no longer settled within 1 µs. Reverted.
 
-The row stays open with its best figure, 155 mV. The EA slews the gate at its 30 µA tail current, about 2 V/µs into the gate load, which is close to what the edge needs in 100 ns. A larger tail with a degenerated pair would raise the slew without raising the loop's unity-gain frequency, and is the next thing to try once the whole specification is built.
+The row stays open with its best figure, 155 mV. The spike block bench shows the cause. At fast_hot the push-pull stage moves only 1.2 pC onto the gate per edge, against 3.8 pC at tt and 5.6 pC at slow_cold, because the subthreshold slope is shallowest at 110 °C and the same swing on the output gates buys the least current. The EA slews the gate at its 30 µA tail current, about 2 V/µs into the gate load, which is close to what the edge needs in 100 ns. A larger tail with a degenerated pair would raise the slew without raising the loop's unity-gain frequency, and a push-pull bias that rises with temperature would restore the hot spike charge. Both are left until the whole specification is built.
 
 ## Benches
 

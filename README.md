@@ -1,0 +1,98 @@
+# picorail
+
+picorail is a hard macro for IHP SG13G2: a capacitor-less NMOS low-dropout regulator that gives a PLL a quiet, trimmed 1.2 V rail from a 1.45 to 1.65 V input. An sg13_hv NMOS source follower passes the load current, and its gate is driven from a 3.0 to 3.6 V auxiliary rail by a folded-cascode error amplifier. A spike-voltage-sampling path reacts to fast load edges ahead of the main loop. The regulator holds a 50 pF on-chip load through steps between 0.1 and 20 mA with 100 ns edges. A 5-bit resistor divider trims VOUT over ±4% in 0.26% steps, and its code is held in a small register of the kit's standard cells supplied from VOUT.
+
+```
+ vin ───────────────────────────────────────────┐
+                                                 │ drain
+ vaux ─┬──────────┬───────────────┐            ┌─┴──┐
+       │          │               │    gate    │pass│ sg13_hv_nmos
+     bias ──► EA (out) ───────────┼──────┬─────┤    │
+       │   vref ─►(+)             │      │     └─┬──┘
+       │     fb ─►(−)        push-pull   ├─ comp (Rz, Cz)
+       │                      ▲      ▲   └─ clamp ──┤ source
+       └──► SVSA ─── C1, R3 ──┘      │              │
+             ▲   └── C2, R4 ─────────┘              ├──► vout, 50 pF load
+             │                                      │
+ vsense ─────┴───────────────────────── Kelvin sense at the load
+    │
+ divider ── 32 taps ── PMOS tree mux ── fb
+                            ▲
+ trim_code[4:0], trim_load, trim_rst_n ──► trim_reg (standard cells on vout)
+```
+
+The SVSA compares vsense with its own 0.5 µs average, so a load edge swings its output by volts. Two high-pass networks couple that swing onto a subthreshold PMOS and NMOS pair on the pass gate, which idle at about 0.04 µA a side. The clamp keeps the pass VGS a little above its full-load value while VIN is absent, so VOUT cannot overshoot far when VIN arrives late. The design is described in doc/spike_path.md and doc/design_notes.md, and the plan's review in doc/design_review.rst.
+
+## Results
+
+Every figure below is from the schematic, with junction areas and estimated wire loads. They were made by `signoff sim signoff/picorail.toml BENCH --corner CORNER` on 2026-12-24, one bench and one corner a run. The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner. No layout is drawn yet, so no figure is from an extracted netlist.
+
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| VOUT at reset code, 0.1 and 20 mA | 1.164 to 1.236 V (tt 1.188 to 1.212 V) | 1.1999 V | 1.1998 V | 1.1995 V |
+| droop, 0.1 to 20 mA in 100 ns | ≤ 150 mV | 120.8 mV | 105.4 mV | **155.0 mV, unmet** |
+| overshoot, 20 to 0.1 mA | ≤ 150 mV | 59.9 mV | 47.8 mV | 94.7 mV |
+| recovery to 10 mV, rising edge | ≤ 1000 ns | 162 ns | 156 ns | 184 ns |
+| recovery to 10 mV, falling edge | ≤ 1000 ns | 196 ns | 369 ns | 221 ns |
+| phase margin, 0.1 mA | ≥ 45° | 76.6° | 78.5° | 74.7° |
+| phase margin, 20 mA | ≥ 45° | 95.1° | 97.7° | 91.9° |
+| output noise, 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms (stretch 40) | 32.6 µVrms | 29.6 µVrms | 38.1 µVrms |
+| PSR at 1 kHz, 1.45 V, 20 mA | ≥ 40 dB | 81.5 dB | 82.9 dB | 56.7 dB |
+| PSR at 100 kHz, 1.45 V, 20 mA | stretch ≥ 25 dB | 41.4 dB | 42.8 dB | 38.6 dB |
+| quiescent current, both rails, 0.1 mA | ≤ 250 µA | 109.9 µA | not required | not required |
+| error after trim | ≤ 0.5% | TRIM_TT | TRIM_SS | TRIM_FF |
+| error before trim, reported only | none | UNTRIM_TT | UNTRIM_SS | UNTRIM_FF |
+| start-up peak, VIN first / VAUX first | ≤ 1.32 V | 1.203 / 1.309 V | 1.200 / 1.300 V | 1.203 / 1.292 V |
+| start-up settling, 20 to 40 µs after the later ramp | ≤ 1% | 0% | 0.0001% | 0% |
+| model against transistors, noise | ≤ 2 dB | not built | not built | not built |
+
+The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate.
+
+What is not met or not built yet is listed in signoff/pending, which CI prints: the droop at fast_hot, the push-pull peak-current rows, the layout of the core and everything that depends on it, and the model.
+
+## Use
+
+On a fresh machine with the kit, ngspice, Yosys, Icarus, OpenROAD and signoff installed, as root from the repository's root:
+
+```
+bash .ci/run        # sets up, builds, tests, and runs signoff on every configuration
+make setup test     # sets up, then the tests alone: pytest and the Icarus and ngspice benches of the trim register
+```
+
+`make sim BENCH=loadstep CORNER=fast_hot` runs one bench at one corner while designing.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today. A whole CI run took CI_TIME on 8 cores.
+
+Python runs from a venv made on Debian's own interpreter with Debian's numpy, scipy, pytest and matplotlib, so that nothing depends on HOME.
+
+## Port rules
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| vin | supply | 1.45 to 1.65 V | pass drain |
+| vaux | supply | 3.0 to 3.6 V | EA, SVSA, push-pull, bias |
+| gnd | ground | 0 V | substrate |
+| vout | output | 1.2 V, 0.1 to 20 mA | pass source, also supplies the trim register |
+| vsense | input | 1.2 V | Kelvin sense, tied to vout at the load |
+| vref | input | 1.000 V | reference |
+| ibias | input | 2 µA sunk | bias current |
+| trim_code[4:0] | digital in | vout levels | code 0 to 31, a higher code gives a higher VOUT |
+| trim_load | digital in | vout levels | rising edge loads trim_code |
+| trim_rst_n | digital in | vout levels | asynchronous, low sets code 16 |
+
+The trim register is supplied from vout, so it loses its code whenever VOUT collapses, for example when VIN drops out while VAUX stays up. trim_rst_n must be held low through every VOUT ramp, and trim_load must be pulsed once it is released, with the logged code on trim_code. The digital pins are static except while a code is loaded.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one block a file and picorail.spice joining them; divider.spice is written by divider.py |
+| rtl/ | trim_reg.sv |
+| benches/ | ngspice decks and the register's Icarus benches |
+| picorail/ | the trim procedure, the trim bench and the measurement code |
+| flow/ | OpenROAD configuration and scripts for trim_reg |
+| signoff/ | picorail.toml, the copy of the locked limits, pending |
+| tests/ | pytest cases, tests/cases/ (own inputs), tests/faults/ (deliberate-bug patches) |
+| doc/ | design notes, the review table and the spike path |
