@@ -2,8 +2,8 @@
 """Types out circuits/divider.spice: the unit-resistor string, its 32 taps and the PMOS tree mux."""
 import sys
 
-UNITS_TOTAL = 462      # vsense to ground
-UNITS_BELOW_CODE0 = 401  # ground to tap 0; tap k sits k units lower
+UNITS_TOTAL = 456        # vsense to ground
+UNITS_BELOW_CODE0 = 396  # ground to tap 0; tap k sits k units lower, tap 16 at 380 of 456 gives 1.2 V
 CODES = 32
 UNIT = "rppd w=1u l=0.5u b=0"
 SWITCH = "sg13_lv_pmos w=4u l=0.13u"

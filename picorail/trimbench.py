@@ -250,7 +250,7 @@ def deck_text(title, header, netlist, circuit, schedule):
         f".include {header}",
         f".include {netlist}",
         f".include {circuit}",
-        ".options method=gear reltol=1e-4 rshunt=1e12",
+        ".options method=gear reltol=1e-4 rshunt=1e12 trtol=1",
         "",
         "* SUPPLIES AND REFERENCE",
         f"Vvin vin_src 0 {schedule.rails['vin'].pwl()}",
