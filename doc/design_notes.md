@@ -44,4 +44,4 @@ The row stays open with its best figure, 155 mV. The spike block bench shows the
 
 - **The 50 pF load as one capacitor.** The kit's cap_cmim device stops at about 8 pF, so each bench builds the load from seven 68.95 µm plates.
 - **Time step too small in the reload bench.** Reset was asserted in the same nanosecond as VIN began to fall, and ngspice stopped at 4.001 µs with a time step of 1e-20 s on node vin. Reset now falls 0.2 µs earlier, which is also the order the port rules ask for.
-- **Time step too small on node vin in the trim bench.** Some mismatch samples stopped with a 6e-21 s time step, each time a few nanoseconds into an edge on a trim pin, and always reported node vin. The stop was deterministic, at the same instant whatever the solver (KLU or Sparse), pivot tolerance, Newton iteration limit or integration method. A 10 pF capacitor on vin, 10 ns pin edges, rshunt, a larger current tolerance and trapezoidal integration each cured some cases and not others. trtol=1, which makes the truncation-error step control five times stricter, cured all six failing cases and ran faster than the default, so every bench now runs with it.
+- **Time step too small on node vin in the trim bench.** Some mismatch samples stopped with a 6e-21 s time step, each time a few nanoseconds into an edge on a trim pin, and always reported node vin. The stop was deterministic, at the same instant whatever the solver (KLU or Sparse), pivot tolerance, Newton iteration limit or integration method. A 10 pF capacitor on vin, 10 ns pin edges, rshunt, a larger current tolerance and trapezoidal integration each cured some cases and not others. trtol=1, which makes the truncation-error step control five times stricter, cured all four failing cases it was tried on, and the one run that was timed took 18 s of CPU, so every bench now runs with it. The trim bench at fast_hot was rerun with it in full.
