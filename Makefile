@@ -1,5 +1,5 @@
 VENV := build/venv
-PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
+PYTHON ?= $(VENV)/bin/python
 APT_PACKAGES := python3-venv python3-numpy python3-scipy python3-pytest python3-matplotlib
 SIGNOFF ?= signoff
 

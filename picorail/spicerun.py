@@ -62,12 +62,17 @@ def run_ngspice(deck, workdir, timeout=3600):
     text = done.stdout + "\n" + done.stderr
     log_path = workdir / (deck.stem + ".log")
     log_path.write_text(text)
-    if done.returncode != 0:
-        raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}, see {log_path}")
     found = failures(text)
+    if done.returncode != 0:
+        reason = f": {found[0]}" if found else ""
+        raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}, see {log_path}{reason}")
     if found:
         raise SimulationError(f"{deck.name}: ngspice reported a failure, see {log_path}: {found[0]}")
     return text
+
+
+def stopped_on_time_step(error):
+    return "timestep too small" in str(error).lower()
 
 
 def parse_results(text, names):

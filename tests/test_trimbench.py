@@ -214,6 +214,7 @@ def test_deck_text():
     control = lines.index(".control")
     tran = next(i for i, line in enumerate(lines) if line.startswith("tran "))
     assert control < lines.index("set num_threads=1") < tran
+    assert lines[tran].split() == ["tran", "5e-09", f"{schedule.stop:.6g}"]
     assert sum("cap_cmim w=68.95u l=68.95u" in line and line.split()[1:3] == ["vout", "0"] for line in lines) == 7
     assert "Ribias vaux ibias 1G noisy=0" in lines and "Rvref vref_src vref 1k noisy=0" in lines
     for source, wave in [("Iload", schedule.load), ("Vtrim_code3", schedule.bits[3]), ("Vtrim_load", schedule.strobe)]:
@@ -265,6 +266,46 @@ def test_command_known_answer(signoff_env, monkeypatch, capsys):
     assert f".include {signoff_env / 'header.spice'}" in decks[1]
     assert code_at(trimbench.check_schedule(1.65, 3.3, 18), 20e-6) == 18
     assert "chose code 18" in (signoff_env / "trimbench.log").read_text()
+
+
+def test_command_repeats_a_time_step_stop_with_capped_step(signoff_env, monkeypatch, capsys):
+    decks = []
+    outcomes = ["stop", "trim_run_ok.log", "trim_check_ok.log"]
+
+    def fake(deck, workdir):
+        decks.append(Path(deck))
+        outcome = outcomes[len(decks) - 1]
+        if outcome == "stop":
+            raise SimulationError(f"{Path(deck).name}: ngspice exited with 1, see x.log: doAnalyses: TRAN:  "
+                                  "Timestep too small; time = 5.40465e-06")
+        return case(outcome)
+
+    monkeypatch.setattr(trimbench, "run_ngspice", fake)
+    assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 0
+    assert [deck.name for deck in decks] == ["trim_run.spice", "trim_run_capped.spice", "check_run.spice"]
+    tran = [line for line in decks[1].read_text().splitlines() if line.startswith("tran ")]
+    assert tran[0].split()[-2:] == ["0", "1e-09"]
+    assert "trim_code = 18" in capsys.readouterr().out
+    assert "repeating it with the step capped" in (signoff_env / "trimbench.log").read_text()
+
+
+@pytest.mark.parametrize("first, second", [
+    ("trim_run.spice: ngspice reported a failure, see x.log: no such vector vout", None),
+    ("trim_run.spice: ngspice exited with 1, see x.log: Timestep too small; time = 1e-06",
+     "trim_run_capped.spice: ngspice exited with 1, see y.log: Timestep too small; time = 2e-06"),
+])
+def test_command_fails_when_repeat_cannot_help(signoff_env, monkeypatch, capsys, first, second):
+    errors = [first, second]
+    calls = []
+
+    def fake(deck, workdir):
+        calls.append(Path(deck).name)
+        raise SimulationError(errors[len(calls) - 1])
+
+    monkeypatch.setattr(trimbench, "run_ngspice", fake)
+    assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 1
+    assert len(calls) == (1 if second is None else 2)
+    assert (second or first).split(":")[0] in capsys.readouterr().err
 
 
 def test_command_fails_on_missing_value(signoff_env, monkeypatch, capsys):
@@ -326,6 +367,7 @@ def test_runner_keeps_existing_spiceinit(fake_kit):
 @pytest.mark.parametrize("log, code, message", [
     ("trim_run_ok.log", 1, "exited with 1"),
     ("trim_run_aborted.log", 0, "Timestep too small"),
+    ("trim_run_aborted.log", 1, "exited with 1, see .*Timestep too small"),
 ])
 def test_runner_fails(fake_kit, log, code, message):
     bin_dir, work = fake_kit
