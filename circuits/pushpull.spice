@@ -9,13 +9,13 @@ XMP3 bp bp vaux vaux sg13_hv_pmos w=20u l=0.45u ng=2 ; 4/3 of MT1, so MT1 idles 
 
 * PMOS SIDE
 XCBP bp vaux cap_cmim w=26u l=26u                    ; 1 pF holds bp while C1's charge passes through R3
-XC1 gp in cap_cmim w=14u l=14u                       ; 0.3 pF: with R3 it passes about 3 pC a load edge, what the gate needs, and no more
-XR3 gp bp gnd rppd w=0.5u l=395u b=0                 ; 200 kohm, 60 ns with C1, passes the 100 ns load edge
+XC1 gp in cap_cmim w=11.5u l=11.5u                   ; 0.2 pF: 0.3 pF set the loop ringing at slow process, -20 C and VAUX 3.6 V
+XR3 gp bp gnd rppd w=0.5u l=395u b=0                 ; 200 kohm, 40 ns with C1, passes the 100 ns load edge
 XMT1 gate gp vaux vaux sg13_hv_pmos w=15u l=0.45u ng=2 ; wider devices limit-cycled after the falling edge (design notes)
 
 * NMOS SIDE
 XCBN nb gnd cap_cmim w=26u l=26u                     ; 1 pF holds nb while C2's charge passes through R4
-XC2 gn in cap_cmim w=14u l=14u                       ; 0.3 pF, as C1
+XC2 gn in cap_cmim w=11.5u l=11.5u                   ; 0.2 pF, as C1
 XR4 gn nb gnd rppd w=0.5u l=395u b=0                 ; 200 kohm, as R3
 XMT2 gate gn gnd gnd sg13_hv_nmos w=5u l=0.6u  ; L = 0.6 um halves the DIBL of the shortest hv device
 

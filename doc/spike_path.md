@@ -33,7 +33,7 @@ Out can fall to about 0.5 V above ground before M2 leaves saturation, but it can
 
 ## Push-pull
 
-Each side is a high-pass network (0.3 pF and 200 kΩ, 60 ns) from in to the output device's gate, with the far end of the resistor on a diode that sets the idle current and is bypassed by 1 pF to its own rail. The network passes a 100 ns load edge, and its size sets the charge that one edge moves onto the pass gate. The gate needs about 3 pC an edge. A first stage with 0.6 pF, 400 kΩ and a 60 µm PMOS moved 16 to 150 pC and set the closed loop ringing after the falling load edge, so the stage was scaled down to what the edge needs.
+Each side is a high-pass network (0.2 pF and 200 kΩ, 40 ns) from in to the output device's gate, with the far end of the resistor on a diode that sets the idle current and is bypassed by 1 pF to its own rail. The network passes a 100 ns load edge, and its size sets the charge that one edge moves onto the pass gate. The gate needs about 3 pC an edge. A first stage with 0.6 pF, 400 kΩ and a 60 µm PMOS moved 16 to 150 pC and set the closed loop ringing after the falling load edge, so the stage was scaled down to what the edge needs. A second stage with 0.3 pF still set the loop oscillating at slow process, −20 °C and VAUX 3.6 V, where the subthreshold slope is steepest and the SVSA swing largest, so C1 and C2 are now 0.2 pF.
 
 The bias chain starts at the ibn diode (five units, 0.25 µA). One unit feeds 0.05 µA into the NMOS diode MN5. An NMOS at L = 0.6 µm carries 1.9 times more subthreshold current at VDS = 2.2 V than at 0.45 V, so MT2 runs at 1.9 times the density of its diode, and MN5 is 2.5 MT2 widths to land near 0.04 µA. MN6 is MT2's twin at a similar drain voltage (vaux minus the VSG of MP3), and its current feeds the PMOS diode MP3, which is 4/3 of MT1. The PMOS side is thus made from the same raised current and tracks the NMOS side over corners, VAUX and gate voltage.
 
@@ -45,7 +45,7 @@ The bias chain starts at the ibn diode (five units, 0.25 µA). One unit feeds 0.
 | MP3 | 2 × 10/0.45 µm | 4/3 of MT1 |
 | MT1 | 2 × 7.5/0.45 µm | PMOS output, lifts the gate |
 | MT2 | 5/0.6 µm | NMOS output, L = 0.6 µm halves the drain-induced gain of the shortest hv device |
-| C1, C2 | cmim 14 × 14 µm | 0.3 pF |
+| C1, C2 | cmim 11.5 × 11.5 µm | 0.2 pF |
 | R3, R4 | rppd 0.5 × 395 µm | 200 kΩ |
 | CBP, CBN | cmim 26 × 26 µm | 1 pF bias bypass |
 
@@ -57,18 +57,18 @@ Figures from benches/spike_block.sp, run by `signoff sim signoff/picorail.toml s
 
 | Figure | Aim | tt, 27 °C, 3.3 V | slow_cold, −20 °C, 3.0 V | fast_hot, 110 °C, 3.6 V |
 |---|---|---|---|---|
-| svsa_gain_10meg | ≥ 8 | 14.9 | 16.4 | 12.7 |
+| svsa_gain_10meg | ≥ 8 | 15.8 | 17.3 | 13.7 |
 | idle_p_ua | ≤ 0.15 | 0.042 | 0.037 | 0.044 |
 | idle_n_ua | ≤ 0.15 | 0.040 | 0.043 | 0.036 |
-| peak_up_ua | ≥ 60 | 38.6 | 64.1 | 12.9 |
-| peak_down_ua | ≥ 60 | 50.4 | 93.6 | 15.9 |
-| charge_up_pc | about 3 | 3.8 | 5.6 | 1.2 |
-| charge_down_pc | about 3 | 4.7 | 9.7 | 1.3 |
-| gm_spike_max_ms (1 to 10 MHz) | ≤ 0.09 | 0.030 | 0.040 | 0.018 |
+| peak_up_ua | ≥ 60 | 26.4 | 43.9 | 8.3 |
+| peak_down_ua | ≥ 60 | 36.6 | 71.0 | 10.8 |
+| charge_up_pc | about 3 | 2.1 | 2.9 | 0.65 |
+| charge_down_pc | about 3 | 2.7 | 6.0 | 0.68 |
+| gm_spike_max_ms (1 to 10 MHz) | ≤ 0.09 | 0.029 | 0.039 | 0.018 |
 | iq_svsa_ua | ≤ 45 | 23.5 | 22.9 | 24.2 |
 | iq_pushpull_ua | about 1 | 0.40 | 0.39 | 0.40 |
 
-The peak rows are missed at tt and fast_hot and are on the pending list. At fast_hot the subthreshold slope is shallowest, so the same swing on gp and gn buys the least current, and the stage moves only 1.2 pC an edge. This is why the droop at fast_hot (155 mV) misses its 150 mV limit while tt and slow_cold meet it.
+The peak rows are missed at every corner but one and are on the pending list. At fast_hot the subthreshold slope is shallowest, so the same swing on gp and gn buys the least current, and the stage moves only 0.65 pC an edge. This is why the droop at fast_hot (156 mV) misses its 150 mV limit while tt and slow_cold meet it. The stage cannot simply be made stronger, because at slow_cold and VAUX 3.6 V the same stage drives the loop into oscillation. A bias that tracks the subthreshold slope over temperature is what the hot corner needs.
 
 ## Notes for the layout
 
