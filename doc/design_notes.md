@@ -28,7 +28,7 @@ Each entry is a failure met while the regulator was brought up, its cause and th
 
 ## Spike path
 
-- **Limit cycle after the falling load edge.** The first push-pull stage (0.6 pF and 400 kΩ networks, a 60 µm PMOS) moved 16 to 150 pC onto the gate per edge, against the 3 pC that a load edge needs. At tt VOUT rang up to 1.55 V after the falling edge and never settled. The stage was scaled down to 0.3 pF and 200 kΩ networks, a 15 µm PMOS and a 5 µm NMOS, and it now moves 3.8 pC up and 4.7 pC down in the spike block bench at tt. The peak currents fell with it, to 38.6 µA and 50.4 µA at tt, below the 60 µA the plan set from the gate-charge budget. The spike_peak rows stay in as listed misses.
+- **Limit cycle after the falling load edge.** The first push-pull stage (0.6 pF and 400 kΩ networks, a 60 µm PMOS) moved 16 to 150 pC onto the gate per edge, against the 3 pC that a load edge needs. At tt VOUT rang up to 1.55 V after the falling edge and never settled. The stage was scaled down to 0.3 pF and 200 kΩ networks, a 15 µm PMOS and a 5 µm NMOS, and it moved 3.8 pC up and 4.7 pC down in the spike block bench at tt. The peak currents fell with it, to 38.6 µA and 50.4 µA at tt, below the 60 µA the plan set from the gate-charge budget. The spike_peak rows stay in as listed misses.
 
 - **Oscillation at slow process, −20 °C and VAUX 3.6 V.** The trim bench, with its step capped at 1 ns, showed VOUT ringing by ±30 mV for 3 µs after the falling load edge in one mismatch sample at tt, −20 °C and VAUX 3.6 V. The loadstep bench at slow process, −20 °C and VAUX 3.6 V, a crossing of the specification's ranges that no corner holds, never settled: VOUT swung from 1.15 to 1.31 V with a period near 1.5 µs. The stage kicks the pass gate, the gate kicks VOUT through the pass device's gate capacitance, and the SVSA, comparing vsense with its 0.5 µs average, answers with the opposite side. At −20 °C the subthreshold slope is steepest and at 3.6 V the SVSA swing is largest, so the loop gain of this cycle is highest there. Three cures were tried on that loadstep and on the ringing trim sample: 1 kΩ source resistors on MT1 and MT2, C1 and C2 cut to 0.2 pF, and Cz raised to 7.35 pF. All three settled both cases. The larger Cz raised the VAUX-first start-up peak at tt to 1.3156 V, too close to 1.32 V, so C1 and C2 were cut to 0.2 pF, the simplest. The crossing is kept as the row recovery_fall_cold_high_vaux (368.6 ns, `signoff sim signoff/picorail.toml loadstep --corner slow_cold,fast_hot,tt`). The trim bench's default 5 ns step had not shown the ringing at all.
 
