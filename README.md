@@ -25,28 +25,35 @@ The SVSA compares vsense with its own 0.5 µs average, so a load edge swings its
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads. They were made by `signoff sim signoff/picorail.toml BENCH --corner CORNER` on 2026-12-24, one bench and one corner a run. The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner. No layout is drawn yet, so no figure is from an extracted netlist.
+Every figure below is from the schematic, with junction areas and estimated wire loads, as printed by `signoff run signoff/picorail.toml` in a whole CI run (`bash .ci/run` on a clean clone, 2026-12-24, 652 s on 8 cores). The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner. No layout is drawn yet, so no figure is from an extracted netlist.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| VOUT at reset code, 0.1 and 20 mA | 1.164 to 1.236 V (tt 1.188 to 1.212 V) | 1.1999 V | 1.1998 V | 1.1995 V |
-| droop, 0.1 to 20 mA in 100 ns | ≤ 150 mV | 120.8 mV | 105.4 mV | **155.0 mV, unmet** |
-| overshoot, 20 to 0.1 mA | ≤ 150 mV | 59.9 mV | 47.8 mV | 94.7 mV |
-| recovery to 10 mV, rising edge | ≤ 1000 ns | 162 ns | 156 ns | 184 ns |
-| recovery to 10 mV, falling edge | ≤ 1000 ns | 196 ns | 369 ns | 221 ns |
-| phase margin, 0.1 mA | ≥ 45° | 76.6° | 78.5° | 74.7° |
-| phase margin, 20 mA | ≥ 45° | 95.1° | 97.7° | 91.9° |
-| output noise, 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms (stretch 40) | 32.6 µVrms | 29.6 µVrms | 38.1 µVrms |
+| VOUT at reset code, 0.1 mA / 20 mA | 1.164 to 1.236 V (tt 1.188 to 1.212 V) | 1.2001 / 1.2000 V | 1.1999 / 1.1999 V | 1.2002 / 1.1995 V |
+| droop, 0.1 to 20 mA in 100 ns | ≤ 150 mV | 123.0 mV | 107.5 mV | **156.4 mV, unmet** |
+| overshoot, 20 to 0.1 mA | ≤ 150 mV | 65.6 mV | 50.8 mV | 121.1 mV |
+| recovery to 10 mV, rising edge | ≤ 1000 ns | 172 ns | 166 ns | 197 ns |
+| recovery to 10 mV, falling edge | ≤ 1000 ns | 204 ns | 250 ns | 258 ns |
+| recovery, falling edge, VAUX 3.6 V | ≤ 1000 ns | | 369 ns | |
+| phase margin, 0.1 mA / 20 mA | ≥ 45° | 77.5° / 95.8° | 79.5° / 98.5° | 75.5° / 92.6° |
+| loop gain at 10 Hz, worst load | ≥ 60 dB (own row) | 75.2 dB | 74.2 dB | 61.7 dB |
+| output noise, 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms (stretch 40) | 32.8 µVrms | 29.9 µVrms | 38.4 µVrms |
 | PSR at 1 kHz, 1.45 V, 20 mA | ≥ 40 dB | 81.5 dB | 82.9 dB | 56.7 dB |
-| PSR at 100 kHz, 1.45 V, 20 mA | stretch ≥ 25 dB | 41.4 dB | 42.8 dB | 38.6 dB |
-| quiescent current, both rails, 0.1 mA | ≤ 250 µA | 109.9 µA | not required | not required |
-| error after trim | ≤ 0.5% | TRIM_TT | TRIM_SS | TRIM_FF |
-| error before trim, reported only | none | UNTRIM_TT | UNTRIM_SS | UNTRIM_FF |
-| start-up peak, VIN first / VAUX first | ≤ 1.32 V | 1.203 / 1.309 V | 1.200 / 1.300 V | 1.203 / 1.292 V |
-| start-up settling, 20 to 40 µs after the later ramp | ≤ 1% | 0% | 0.0001% | 0% |
+| PSR at 100 kHz, 1.45 V, 20 mA | stretch ≥ 25 dB | 41.5 dB | 42.9 dB | 38.6 dB |
+| quiescent current, both rails, 0.1 mA | ≤ 250 µA | 110.0 µA | not required | not required |
+| error after trim | ≤ 0.5% | 0.145% | 0.138% | 0.166% |
+| error before trim, reported only | none | 0.240% | 0.228% | 0.275% |
+| start-up peak, VIN first / VAUX first | ≤ 1.32 V | 1.201 / 1.309 V | 1.200 / 1.299 V | 1.202 / 1.292 V |
+| start-up settling, 20 to 40 µs after the later ramp | ≤ 1% | 0% | 0% | 0% |
+| VOUT 40 µs after the later ramp | 1.164 to 1.236 V (own row) | 1.200 V | 1.200 V | 1.200 V |
+| pass VGS and VGD peak in start-up | ≤ 3.3 V (own row) | 1.51 V | 1.77 V | 1.22 V |
+| VOUT after a VIN dropout and reload | ≤ 0.05% (own row) | 0.017% | 0.020% | 0.014% |
+| trim span, code 0 / code 31 against code 16 | ±4% | −4.03 / +4.09% | −4.03 / +4.09% | −4.03 / +4.08% |
+| trim step, smallest / largest | 0.2 to 0.3% (own rows) | 0.242 / 0.282% | 0.242 / 0.283% | 0.242 / 0.281% |
+| highest pass gate from the EA, loop open | ≥ 2.55 V (own row) | 2.96 V | 2.80 V | 2.81 V |
 | model against transistors, noise | ≤ 2 dB | not built | not built | not built |
 
-The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate.
+The spike path's own rows are in doc/spike_path.md. Its peak-current rows are missed at every corner but slow_cold's pull-down, because the stage had to be scaled down twice for stability. The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate. Both planted faults are caught.
 
 What is not met or not built yet is listed in signoff/pending, which CI prints: the droop at fast_hot, the push-pull peak-current rows, the layout of the core and everything that depends on it, and the model.
 
@@ -63,7 +70,7 @@ make setup test     # sets up, then the tests alone: pytest and the Icarus and n
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today. A whole CI run took CI_TIME on 8 cores.
+The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today. A whole CI run took 652 s on 8 cores.
 
 Python runs from a venv made on Debian's own interpreter with Debian's numpy, scipy, pytest and matplotlib, so that nothing depends on HOME.
 
