@@ -9,9 +9,10 @@ KIT = "ihp-sg13g2"
 RESULT_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # ngspice often exits 0 after an aborted analysis, so its own messages are read as well
+TIME_STEP_STOP = re.compile(r"timestep too small", re.IGNORECASE)
 FAILURE_PATTERNS = [
     re.compile(r"^\s*error\b", re.IGNORECASE),
-    re.compile(r"timestep too small", re.IGNORECASE),
+    TIME_STEP_STOP,
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"\bfailed!", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
@@ -20,6 +21,10 @@ FAILURE_PATTERNS = [
 
 class SimulationError(RuntimeError):
     pass
+
+
+class TimeStepStop(SimulationError):
+    """ngspice gave up on a transient because its time step fell below the minimum."""
 
 
 def kit_spiceinit():
@@ -63,16 +68,13 @@ def run_ngspice(deck, workdir, timeout=3600):
     log_path = workdir / (deck.stem + ".log")
     log_path.write_text(text)
     found = failures(text)
+    kind = TimeStepStop if any(TIME_STEP_STOP.search(line) for line in found) else SimulationError
     if done.returncode != 0:
         reason = f": {found[0]}" if found else ""
-        raise SimulationError(f"{deck.name}: ngspice exited with {done.returncode}, see {log_path}{reason}")
+        raise kind(f"{deck.name}: ngspice exited with {done.returncode}, see {log_path}{reason}")
     if found:
-        raise SimulationError(f"{deck.name}: ngspice reported a failure, see {log_path}: {found[0]}")
+        raise kind(f"{deck.name}: ngspice reported a failure, see {log_path}: {found[0]}")
     return text
-
-
-def stopped_on_time_step(error):
-    return "timestep too small" in str(error).lower()
 
 
 def parse_results(text, names):

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from picorail import trim
-from picorail.spicerun import SimulationError, parse_results, run_ngspice, stopped_on_time_step
+from picorail.spicerun import SimulationError, TimeStepStop, parse_results, run_ngspice
 
 log = logging.getLogger("picorail.trimbench")
 
@@ -254,7 +254,6 @@ def deck_text(title, header, netlist, circuit, schedule, max_step=None):
         f".include {header}",
         f".include {netlist}",
         f".include {circuit}",
-        ".options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 rshunt=1e12 trtol=1",
         "",
         "* SUPPLIES AND REFERENCE",
         f"Vvin vin_src 0 {schedule.rails['vin'].pwl()}",
@@ -358,9 +357,7 @@ def simulate(name, title, header, netlist, circuit, schedule, workdir):
     deck.write_text(deck_text(title, header, netlist, circuit, schedule))
     try:
         return run_ngspice(deck, workdir)
-    except SimulationError as error:
-        if not stopped_on_time_step(error):
-            raise
+    except TimeStepStop as error:
         log.warning("%s; repeating it with the step capped at %g s", error, MAX_STEP)
     deck = workdir / f"{name}_capped.spice"
     deck.write_text(deck_text(title, header, netlist, circuit, schedule, max_step=MAX_STEP))

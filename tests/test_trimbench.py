@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from picorail import spicerun, trimbench
-from picorail.spicerun import SimulationError, parse_results, run_ngspice
+from picorail.spicerun import SimulationError, TimeStepStop, parse_results, run_ngspice
 from picorail.trimbench import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -276,7 +276,7 @@ def test_command_repeats_a_time_step_stop_with_capped_step(signoff_env, monkeypa
         decks.append(Path(deck))
         outcome = outcomes[len(decks) - 1]
         if outcome == "stop":
-            raise SimulationError(f"{Path(deck).name}: ngspice exited with 1, see x.log: doAnalyses: TRAN:  "
+            raise TimeStepStop(f"{Path(deck).name}: ngspice exited with 1, see x.log: doAnalyses: TRAN:  "
                                   "Timestep too small; time = 5.40465e-06")
         return case(outcome)
 
@@ -290,9 +290,9 @@ def test_command_repeats_a_time_step_stop_with_capped_step(signoff_env, monkeypa
 
 
 @pytest.mark.parametrize("first, second", [
-    ("trim_run.spice: ngspice reported a failure, see x.log: no such vector vout", None),
-    ("trim_run.spice: ngspice exited with 1, see x.log: Timestep too small; time = 1e-06",
-     "trim_run_capped.spice: ngspice exited with 1, see y.log: Timestep too small; time = 2e-06"),
+    (SimulationError("trim_run.spice: ngspice reported a failure, see x.log: no such vector vout"), None),
+    (TimeStepStop("trim_run.spice: ngspice exited with 1, see x.log: Timestep too small; time = 1e-06"),
+     TimeStepStop("trim_run_capped.spice: ngspice exited with 1, see y.log: Timestep too small; time = 2e-06")),
 ])
 def test_command_fails_when_repeat_cannot_help(signoff_env, monkeypatch, capsys, first, second):
     errors = [first, second]
@@ -300,12 +300,12 @@ def test_command_fails_when_repeat_cannot_help(signoff_env, monkeypatch, capsys,
 
     def fake(deck, workdir):
         calls.append(Path(deck).name)
-        raise SimulationError(errors[len(calls) - 1])
+        raise errors[len(calls) - 1]
 
     monkeypatch.setattr(trimbench, "run_ngspice", fake)
     assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 1
     assert len(calls) == (1 if second is None else 2)
-    assert (second or first).split(":")[0] in capsys.readouterr().err
+    assert str(second or first).split(":")[0] in capsys.readouterr().err
 
 
 def test_command_fails_on_missing_value(signoff_env, monkeypatch, capsys):
@@ -372,8 +372,9 @@ def test_runner_keeps_existing_spiceinit(fake_kit):
 def test_runner_fails(fake_kit, log, code, message):
     bin_dir, work = fake_kit
     fake_ngspice(bin_dir, log, code)
-    with pytest.raises(SimulationError, match=message):
+    with pytest.raises(SimulationError, match=message) as raised:
         run_ngspice(work / "deck.spice", work)
+    assert isinstance(raised.value, TimeStepStop) == (log == "trim_run_aborted.log")
 
 
 def test_runner_needs_kit(fake_kit, monkeypatch):
