@@ -131,3 +131,63 @@ def load_step(time, vout, rise_start, fall_start, settle_window=100e-9, band=0.0
         "recovery_rise_ns": 1e9 * recovery(rise_start, fall_start, heavy),
         "recovery_fall_ns": 1e9 * recovery(fall_start, time[-1], final),
     }
+
+
+# LOAD TRAIN
+
+def load_train(time, vout, light_window, heavy_window, start, period, width, count, band=0.01):
+    """Worst droop and overshoot over a train of load steps, each against a settled reference.
+
+    The train's rising edges start at start + k * period (k = 0 to count - 1) and its falling edges
+    width later. The droop after each rising edge is taken against the settled light-load VOUT, the
+    mean over light_window, and the overshoot after each falling edge against the settled heavy-load
+    VOUT, the mean over heavy_window. Both windows are quiet phases before the train, so a drift
+    that the train pumps up counts in full. An edge's window runs from its own start to the start
+    of the next edge. Edges are numbered from 1.
+    """
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if time.ndim != 1 or time.shape != vout.shape or time.size < 2:
+        raise MeasureError("the record needs matching time and VOUT arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vout))):
+        raise MeasureError("the record holds a non-finite value")
+    if count < 1 or not 0 < width < period:
+        raise MeasureError("the train needs at least one edge pair, each high for less than a period")
+    rises = start + period * np.arange(count)
+    falls = rises + width
+    ends = rises + period
+    if not time[0] <= min(light_window[0], heavy_window[0]):
+        raise MeasureError("a reference window starts before the record")
+    if max(light_window[1], heavy_window[1]) > start:
+        raise MeasureError("a reference window reaches into the train")
+    if ends[-1] > time[-1]:
+        raise MeasureError("the record ends before the last edge has had its window")
+
+    def settled(window, name):
+        first, last = window
+        chosen = (time >= first) & (time <= last)
+        if first >= last or np.count_nonzero(chosen) < 2:
+            raise MeasureError(f"too few points in the {name} window")
+        level = float(np.mean(vout[chosen]))
+        if np.max(np.abs(vout[chosen] - level)) > band:
+            raise MeasureError(f"VOUT is not settled within {band * 1e3:g} mV in the {name} window")
+        return level
+
+    def extreme(first, last, pick):
+        chosen = (time >= first) & (time <= last)
+        if np.count_nonzero(chosen) < 2:
+            raise MeasureError(f"too few points between {first} and {last} s")
+        return float(pick(vout[chosen]))
+
+    light = settled(light_window, "light-load")
+    heavy = settled(heavy_window, "heavy-load")
+    droops = [light - extreme(rise, fall, np.min) for rise, fall in zip(rises, falls)]
+    overshoots = [extreme(fall, end, np.max) - heavy for fall, end in zip(falls, ends)]
+    worst_droop = int(np.argmax(droops))
+    worst_overshoot = int(np.argmax(overshoots))
+    return {
+        "train_droop_mv": 1e3 * droops[worst_droop],
+        "train_overshoot_mv": 1e3 * overshoots[worst_overshoot],
+        "train_droop_edge": worst_droop + 1,
+        "train_overshoot_edge": worst_overshoot + 1,
+    }

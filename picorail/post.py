@@ -32,6 +32,14 @@ def loadstep(args):
         print(f"{name} = {value:.3f}")
 
 
+def loadtrain(args):
+    time, (vout,) = measure.read_wrdata(run_folder() / args.data, 1)
+    figures = measure.load_train(time, vout, args.light, args.heavy, args.start, args.period,
+                                 args.width, args.count)
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m picorail.post")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -43,6 +51,17 @@ def main(argv=None):
     step_parser.add_argument("--rise", type=float, required=True, help="start of the rising load edge, s")
     step_parser.add_argument("--fall", type=float, required=True, help="start of the falling load edge, s")
     step_parser.set_defaults(handler=loadstep)
+    train_parser = commands.add_parser("loadtrain")
+    train_parser.add_argument("--data", default="loadtrain.dat")
+    train_parser.add_argument("--light", type=float, nargs=2, required=True, metavar=("FROM", "TO"),
+                              help="quiet light-load window before the train, s")
+    train_parser.add_argument("--heavy", type=float, nargs=2, required=True, metavar=("FROM", "TO"),
+                              help="quiet heavy-load window before the train, s")
+    train_parser.add_argument("--start", type=float, required=True, help="start of the first rising edge, s")
+    train_parser.add_argument("--period", type=float, required=True, help="rising edge to rising edge, s")
+    train_parser.add_argument("--width", type=float, required=True, help="rising edge to falling edge, s")
+    train_parser.add_argument("--count", type=int, required=True, help="rising edges in the train")
+    train_parser.set_defaults(handler=loadtrain)
     args = parser.parse_args(argv)
     try:
         args.handler(args)
