@@ -13,17 +13,26 @@ TRAIN = dict(light_window=(10e-6, 11e-6), heavy_window=(5e-6, 6e-6), start=START
 
 
 def train_record(droops, overshoots, tau=50e-9, stop=21.5e-6):
-    """VOUT that dips by droops[k] after rising edge k and peaks by overshoots[k] after falling edge k."""
+    """VOUT that dips by droops[k] after rising edge k and peaks by overshoots[k] after falling edge k.
+
+    Each dip and peak is an alpha function that starts from the phase's own level at the edge and
+    is at its extreme tau later, so an edge's window taken from the wrong edge reads 10 mV or less.
+    """
     time = np.linspace(0, stop, int(round(stop / 1e-9)) + 1)
     vout = np.full_like(time, LIGHT)
     vout[(time >= 1e-6) & (time < 6e-6)] = HEAVY
+
+    def bump(start, chosen):
+        late = (time[chosen] - start) / tau
+        return late * np.exp(1 - late)
+
     for index, (droop, overshoot) in enumerate(zip(droops, overshoots)):
         rise = START + index * PERIOD
         fall = rise + WIDTH
         high = (time >= rise) & (time < fall)
-        vout[high] = HEAVY - (droop - (LIGHT - HEAVY)) * np.exp(-(time[high] - rise) / tau)
+        vout[high] = HEAVY - (droop - (LIGHT - HEAVY)) * bump(rise, high)
         low = (time >= fall) & (time < rise + PERIOD)
-        vout[low] = LIGHT + (overshoot - (LIGHT - HEAVY)) * np.exp(-(time[low] - fall) / tau)
+        vout[low] = LIGHT + (overshoot - (LIGHT - HEAVY)) * bump(fall, low)
     return time, vout
 
 
