@@ -44,3 +44,12 @@ sim: netlist
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Each block bench and the whole-regulator benches once at the crossings of the specification's
+# ranges, outside CI, into doc/crossings.md. Misses and failed runs are recorded there, and only
+# a fault of the harness itself stops the target.
+CROSSINGS_JOBS ?= 2
+.PHONY: crossings
+crossings: netlist
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) crossings/crossings.py --jobs $(CROSSINGS_JOBS)
