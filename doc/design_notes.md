@@ -52,7 +52,7 @@ The best figure was 155 mV. Cutting C1 and C2 to 0.2 pF against the oscillation 
 
 The crossings are run by `make crossings` and recorded in the crossings record (Crossings, Results). The load train is `signoff sim signoff/picorail.toml loadtrain --corner CORNER`. Each entry below is open and listed.
 
-- **Start-up peak above 1.32 V, VAUX first.** VOUT peaked at 1.3316 V at slow process, −20 °C, VIN 1.65 V and VAUX 3.6 V, and at 1.3277 V at fast_hot with wcs resistors and capacitors, against 1.2842 V at slow_cold with bcs passives and 1.2916 V at fast_hot. The peak rises with VAUX and with the rhigh sheet resistance, which sets the clamp's offset, so the knee moves against the transistors exactly where the review of the clamp expected it.
+- **Start-up peak above 1.32 V, VAUX first.** VOUT peaked at 1.3316 V at slow process, −20 °C, VIN 1.65 V and VAUX 3.6 V, and at 1.3277 V at fast_hot with wcs resistors and capacitors, against 1.2842 V at slow_cold with bcs passives and 1.2916 V at fast_hot. The peak rises with VAUX and with the rhigh sheet resistance, which sets the clamp's offset, and rhigh moves by ±25% between its corners against transistors that may move the other way.
 - **10 Hz loop gain 52.2 dB at 20 mA, fast process, 110 °C, VIN 1.45 V, VAUX 3.0 V.** Moving one rail at a time from fast_hot (`signoff sim signoff/picorail.toml loop --corner fast_hot --at iload=20m --at vdd=1.45`, then `--at vaux=3.0`) gave 54.5 dB and 58.7 dB, so the low VIN costs most. At the crossing's operating point the gate sits at 2.135 V and the clamp's output PMOS conducts 0.127 µA, against 2.124 V and 0.087 µA at fast_hot. The EA's output cascode stays saturated (VSD 0.41 V, VDSAT 0.17 V).
 - **Droop at the fast crossings.** The loadstep gave 159.5 mV at fast process, 110 °C and both rails at the bottom, and 155.2 mV at fast_hot with wcs passives, beside the 156.4 mV already open at fast_hot. At VAUX 3.0 V the spike block's PMOS side lifts the gate with only 4.8 µA.
 - **Overshoot grows along a train of load edges.** With ten 0.1 to 20 mA steps at 1 MHz, the overshoot at fast_hot grew from 124.7 mV after the first falling edge to 164.6 mV after the tenth, against 121.1 mV for the lone step, and the droop stayed near 157 mV. tt gave 124.6 mV of droop and 71.7 mV of overshoot, slow_cold 108.0 mV and 51.4 mV. This is the charge pumping of the spike path's bias nodes. The train's rows stay open until that bias holds under repeated edges.
