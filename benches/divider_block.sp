@@ -40,7 +40,7 @@ Vqb0 qb0_src 0 1.2
 Rqb0 qb0_src qb0 1k
 
 * DEVICES UNDER TEST
-Xbias vaux 0 ibias pb ncas pcas ibn_sv ibn_pp bias
+Xbias vaux 0 ibias pb ncas pcas ibn_sv ibn_pp ibn_sf ibn_pk bias
 Xea vaux 0 vref fb gate ibias pb ncas pcas ea
 Xcomp gate 0 comp
 Xdiv vsense 0 fb q4 q3 q2 q1 q0 qb4 qb3 qb2 qb1 qb0 divider

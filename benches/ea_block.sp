@@ -24,7 +24,7 @@ Rfb fb_src fb 1k
 
 * DEVICES UNDER TEST
 * the pass device and its 20 mA load are the EA's next stage, with comp and clamp on the gate
-Xbias vaux 0 ibias pb ncas pcas ibn_sv ibn_pp bias
+Xbias vaux 0 ibias pb ncas pcas ibn_sv ibn_pp ibn_sf ibn_pk bias
 Xea vaux 0 vref fb gate ibias pb ncas pcas ea
 Xcomp gate 0 comp
 Xpass vin gate vout 0 pass

@@ -1,5 +1,5 @@
 * picorail bias: mirrors of the 2 uA ibias into the EA, SVSA and push-pull biases
-.subckt bias vaux gnd ibias pb ncas pcas ibn_sv ibn_pp
+.subckt bias vaux gnd ibias pb ncas pcas ibn_sv ibn_pp ibn_sf ibn_pk
 
 * INPUT DIODE
 * unit NMOS W/L = 0.5 runs at Vov near 0.3 V, so mirrors keep their ratio against offset
@@ -24,6 +24,8 @@ XMP4 pcas pcas vaux vaux sg13_hv_pmos w=1u l=3u
 XMN5 ibn_sv ibias gnd gnd sg13_hv_nmos w=2u l=4u
 * 1/8 of a unit: 0.25 uA for the push-pull diodes
 XMN6 ibn_pp ibias gnd gnd sg13_hv_nmos w=1u l=16u
+XMN7 ibn_sf ibias gnd gnd sg13_hv_nmos w=2u l=4u   ; SVSA slope stage reference
+XMN8 ibn_pk ibias gnd gnd sg13_hv_nmos w=2u l=4u   ; push-pull peak limit reference
 
 * WIRE ESTIMATES
 Cw1 ibias gnd 5f

@@ -4,15 +4,15 @@
 .subckt picorail vin vaux gnd vout vsense vref ibias trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_load trim_rst_n
 
 * BIAS AND MAIN LOOP
-Xbias vaux gnd ibias pb ncas pcas ibn_sv ibn_pp bias
+Xbias vaux gnd ibias pb ncas pcas ibn_sv ibn_pp ibn_sf ibn_pk bias
 Xea vaux gnd vref fb gate ibias pb ncas pcas ea
 Xcomp gate gnd comp
 Xpass vin gate vout gnd pass
 Xclamp gate vout vaux gnd pb ibias clamp
 
 * SPIKE PATH
-Xsvsa vaux gnd vsense sv ibn_sv svsa
-Xpp vaux gnd sv gate ibn_pp pushpull
+Xsvsa vaux gnd vsense sv svf ibn_sv ibn_sf svsa
+Xpp vaux gnd sv svf gate ibn_pp ibn_pk pushpull
 
 * FEEDBACK AND TRIM
 Xdiv vsense gnd fb q4 q3 q2 q1 q0 qb4 qb3 qb2 qb1 qb0 divider
@@ -20,8 +20,13 @@ Xreg trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_load trim_rst_n
 + q4 q3 q2 q1 q0 qb4 qb3 qb2 qb1 qb0 vout gnd trim_reg
 
 * WIRE ESTIMATES
-* the gate runs from the EA and push-pull across the pass array; fb and sv are short
+* the gate runs from the EA and push-pull across the pass array; fb, sv, svf and the bias sinks are short
 Cwgate gate gnd 100f
 Cwfb fb gnd 10f
 Cwsv sv gnd 10f
+Cwsvf svf gnd 10f
+Cwibsv ibn_sv gnd 5f
+Cwibpp ibn_pp gnd 5f
+Cwibsf ibn_sf gnd 5f
+Cwibpk ibn_pk gnd 5f
 .ends picorail

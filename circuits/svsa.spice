@@ -1,6 +1,6 @@
-.subckt svsa vaux gnd vsense out ibn
+.subckt svsa vaux gnd vsense out fast ibn ibf
 
-* BIAS
+* LEVEL STAGE BIAS
 XMPB ibn ibn vaux vaux sg13_hv_pmos w=4u l=2u        ; long diode holds ibn near vaux - 0.9 V at 2 uA
 XMPC nbias ibn vaux vaux sg13_hv_pmos w=4u l=2u      ; copy of the 2 uA for the NMOS diode
 XMNB nbias nbias gnd gnd sg13_hv_nmos w=4u l=1u      ; one unit of the tail mirror
@@ -11,20 +11,43 @@ XMNT tail nbias gnd gnd sg13_hv_nmos w=40u l=1u ng=10 ; ten units, 20 uA tail
 XRF vsense ref gnd rppd w=0.5u l=490u b=0            ; 250 kohm into the 2 pF, 0.5 us
 XCF ref gnd cap_cmim w=36u l=36u                     ; 2 pF, corner near 300 kHz, below the loop band
 
-* INPUT PAIR
+* LEVEL STAGE PAIR
 * L = 0.6 um sets the output resistance, so the DC gain stays near 70 and a 4 mV offset moves out by 0.3 V only
 XM1 mirror vsense tail gnd sg13_hv_nmos w=60u l=0.6u ng=6 ; weak inversion, most gm for the 10 uA a side
 XM2 out ref tail gnd sg13_hv_nmos w=60u l=0.6u ng=6
 
-* MIRROR LOAD
+* LEVEL STAGE LOAD
 * MP2 is 7.5% narrower on purpose: out sits about 0.2 V below the mirror node, where the room
 * to either rail is equal, because out can rise only about one Vth before MP2 leaves saturation
 XMP1 mirror mirror vaux vaux sg13_hv_pmos w=4u l=3u  ; Vov near 0.65 V puts the mirror node 1.4 V below vaux
 XMP2 out mirror vaux vaux sg13_hv_pmos w=3.7u l=3u   ; long L keeps the load's share of the offset small
+
+* SLOPE STAGE BIAS
+* cgb is one MC VGS above the sink's VGS, so x rests at the sink's own gate voltage and MS copies MSR exactly
+XMPF ibf ibf vaux vaux sg13_hv_pmos w=1u l=1u        ; 2 uA reference, same L as MPL so their ratio holds
+XMPG cgb ibf vaux vaux sg13_hv_pmos w=1u l=1u        ; 2 uA into the gate stack
+XMCR cgb cgb sref gnd sg13_hv_nmos w=2u l=1u         ; MC at 1/30
+XMSR sref sref gnd gnd sg13_hv_nmos w=4u l=2u        ; MS at 1/30
+XCB cgb gnd cap_cmim w=26u l=26u                     ; 1 pF: without it MC's Cgs drags cgb down with x and the stage loses its gain
+
+* SLOPE STAGE
+* The tap current C dV/dt enters the common-gate input at x, so the fast output moves with the slope of
+* vsense within a nanosecond or two, long before the pair's integrated output does.
+XRT vsense tap gnd rppd w=2u l=2.3u b=0              ; 300 ohm, damps the tap against the bond and wire inductance of vsense
+XCT tap x cap_cmim w=60u l=60u                       ; 5.4 pF, about 9 uA for each mV/ns of slope
+XMS x sref gnd gnd sg13_hv_nmos w=120u l=2u ng=12    ; 60 uA sink, 30 units
+XMC fast cgb x gnd sg13_hv_nmos w=60u l=1u ng=6      ; common gate, 60 uA, gm near 0.8 mS at tt
+XMPL fast ibf vaux vaux sg13_hv_pmos w=24u l=1u ng=2 ; 48 uA, so only 12 uA flows in RL and fast rests near vaux - 0.6 V
+XRL vaux fast gnd rhigh w=0.5u l=16.9u b=0           ; 50 kohm sets the DC level and a 4 ns memory with the 80 fF on fast
 
 * WIRE ESTIMATES
 Cwtail tail gnd 5f      ; wire estimate
 Cwmirror mirror gnd 3f  ; wire estimate
 Cwnbias nbias gnd 2f    ; wire estimate
 Cwref ref gnd 2f        ; wire estimate
+Cwx x gnd 10f           ; wire estimate
+Cwcgb cgb gnd 3f        ; wire estimate
+Cwsref sref gnd 2f      ; wire estimate
+Cwtap tap gnd 5f        ; wire estimate
+Cwfast fast gnd 5f      ; wire estimate
 .ends svsa
