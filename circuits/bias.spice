@@ -16,9 +16,10 @@ XMN2 ncas ncas nstack gnd sg13_hv_nmos w=4u l=2u
 XMN3 nstack nstack gnd gnd sg13_hv_nmos w=2u l=4u
 
 * PMOS CASCODE BIAS
-* narrow diode: VSG = Vth + Vov(cascode) + Vov(load) + 0.1 V, the wide-swing bias
+* wide-swing bias: at 2 uA this diode's VSG (1.08 V) is the cascodes' 0.80 V plus 0.27 V for the
+* loads. A narrower diode wastes the output's headroom on the loads, a wider one drops them into triode.
 XMN4 pcas ibias gnd gnd sg13_hv_nmos w=2u l=4u
-XMP4 pcas pcas vaux vaux sg13_hv_pmos w=1u l=3u
+XMP4 pcas pcas vaux vaux sg13_hv_pmos w=2.4u l=3u
 
 * SPIKE PATH BIAS SINKS
 XMN5 ibn_sv ibias gnd gnd sg13_hv_nmos w=2u l=4u

@@ -7,12 +7,12 @@
 XMT tail pb vaux vaux sg13_hv_pmos w=30u l=4u ng=3
 
 * INPUT PAIR
-* W/L = 100 keeps the pair near weak inversion, gm about 0.3 mS, and large for offset and 1/f
+* W/L = 100 keeps the pair near weak inversion, gm 0.22 mS at 15 uA a side, and large for offset and 1/f
 XM1 fold_l inp tail tail sg13_hv_pmos w=100u l=1u ng=10
 XM2 fold_r inn tail tail sg13_hv_pmos w=100u l=1u ng=10
 
 * FOLDING SINKS
-* 30 uA each, 15 units, long L keeps their gm and noise below the pair's
+* 32 uA each, 15 units, long L keeps their gm (0.20 mS) and noise below the pair's
 XM3 fold_l nb gnd gnd sg13_hv_nmos w=30u l=4u ng=3
 XM4 fold_r nb gnd gnd sg13_hv_nmos w=30u l=4u ng=3
 
@@ -21,12 +21,14 @@ XM5 mir ncas fold_l gnd sg13_hv_nmos w=40u l=1u ng=4
 XM6 out ncas fold_r gnd sg13_hv_nmos w=40u l=1u ng=4
 
 * PMOS CASCODE MIRROR
-* low-voltage cascode mirror: Vov near 0.2 V on the loads and 0.1 V on the cascodes
-* leaves the output 0.4 V below vaux, for the 2.45 V gate at slow and cold
-XM7 src_l mir vaux vaux sg13_hv_pmos w=42u l=2u ng=4
-XM8 src_r mir vaux vaux sg13_hv_pmos w=42u l=2u ng=4
-XM9 mir pcas src_l vaux sg13_hv_pmos w=80u l=1u ng=8
-XM10 out pcas src_r vaux sg13_hv_pmos w=80u l=1u ng=8
+* 17 uA a side. pcas holds the loads at VDS 0.27 V, 0.11 V above their 0.16 V of Vdsat, and the
+* wide cascodes need only 0.12 V, so the EA's own gain holds within 6 dB up to vaux - 0.45 V.
+* Both pairs are sized for slow process at 110 C and VAUX 3.0 V, where the 20 mA gate (2.29 V)
+* meets the largest Vdsat.
+XM7 src_l mir vaux vaux sg13_hv_pmos w=84u l=2u ng=8
+XM8 src_r mir vaux vaux sg13_hv_pmos w=84u l=2u ng=8
+XM9 mir pcas src_l vaux sg13_hv_pmos w=160u l=1u ng=16
+XM10 out pcas src_r vaux sg13_hv_pmos w=160u l=1u ng=16
 
 * WIRE ESTIMATES
 Cw1 tail gnd 10f
