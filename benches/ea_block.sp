@@ -27,8 +27,8 @@ Rfb fb_ac fb 1k
 * GATE SERVO
 * Off for the transient. For the sweep, Venable = 1 lets hold integrate the gate's error
 * into fb, which parks the gate at vset. Its dc gain of 1000 and the tanh bound keep each
-* operating point from landing on a false solution with fb hundreds of volts away, and
-* 1 F keeps its gain at 1 Hz near 1e-7.
+* operating point from landing on a false solution with fb far beyond the rails, and
+* 1 F keeps its gain at 1 Hz near 1e-7. Iinj is the second excitation of the gain sweep.
 Venable enable 0 0
 Vset set 0 2
 Bservo 0 hold I = 1u * v(enable) * (v(gate) - v(set))

@@ -5,11 +5,36 @@ Each entry is a failure met while the regulator was brought up, its cause and th
 ## Bias
 
 - **VOUT at −0.97 V in the first whole-circuit run.** The EA's nb port, the gate of its folding sinks, was not tied to the bias block's NMOS diode. The ibias pin is now itself that diode node, and the top level wires it to nb.
-- **PMOS cascode bias too high.** The first pcas sat too close to vaux, which left the cascodes of the EA's output mirror too little VSG. The narrow diode (1/3 µm) now sets pcas one threshold plus both overdrives and 0.1 V below vaux.
+- **PMOS cascode bias too high.** The first pcas sat too close to vaux, which left the cascodes of the EA's output mirror too little VSG. A narrow diode (1/3 µm) was put in to set pcas one threshold plus both overdrives and 0.1 V below vaux.
+- **PMOS cascode bias then too low.** The 1/3 µm diode put pcas 1.30 V below vaux at tt, which held the EA's output loads at VDS 0.39 V against 0.19 V of Vdsat. Those 0.2 V came out of the output's headroom, and at slow process, 110 °C and VAUX 3.0 V the output cascode was left with VDS 0.25 V against 0.17 V at the 20 mA gate. The diode is now 2.4/3 µm. At 2 µA its VSG is 1.08 V at tt, so the loads sit at 0.27 V, 0.11 V above their Vdsat, and the rest goes to the cascodes (figures under Error amplifier).
 
 ## Error amplifier
 
 - **DC gain low at fast_hot.** With short cascodes the EA's output resistance fell at 110 °C and the 10 Hz loop gain followed. The NMOS and PMOS cascodes are now 1 µm long.
+- **Output headroom thinner than stated.** The comments claimed a saturated output up to vaux − 0.4 V. In fact the loads took 0.36 to 0.46 V and the cascodes needed 0.12 to 0.17 V, and at slow process, 110 °C and VAUX 3.0 V the EA's own gain had fallen 6 dB only 64 mV above the 20 mA gate. We doubled the loads (84/2 µm) and cascodes (160/1 µm) to lower their Vdsat, and moved the lost headroom from the loads to the cascodes with the wider pcas diode (see Bias). The EA's current is unchanged at 63 µA (30 µA tail, 17 µA in each output branch).
+
+  The margin below is the ea_block figure headroom_margin_v (`signoff sim signoff/picorail.toml ea_block --corner CORNER`, with `--at` for the crossings, schematic). The VDS and Vdsat figures are the kit model's own, from an operating point of the loop deck at 20 mA run alone in ngspice at the same conditions.
+
+  | Condition | 20 mA gate | Load VDS / Vdsat, before | after | Cascode VDS / Vdsat, before | after | Margin, before | after |
+  |---|---|---|---|---|---|---|---|
+  | tt | 2.221 V | 0.394 / 0.192 V | 0.271 / 0.157 V | 0.685 / 0.138 V | 0.808 / 0.122 V | 0.519 V | 0.626 V |
+  | slow_cold | 2.311 V | 0.359 / 0.174 V | 0.248 / 0.141 V | 0.330 / 0.122 V | 0.441 / 0.106 V | 0.190 V | 0.309 V |
+  | fast_hot | 2.124 V | 0.458 / 0.225 V | 0.314 / 0.187 V | 1.019 / 0.166 V | 1.163 / 0.150 V | 0.713 V | 0.724 V |
+  | slow_cold, 110 °C | 2.290 V | 0.463 / 0.230 V | 0.315 / 0.190 V | 0.247 / 0.169 V | 0.394 / 0.151 V | 0.064 V | 0.212 V |
+  | slow_cold, VIN 1.65 V, VAUX 3.6 V | 2.302 V | 0.362 / 0.173 V | 0.250 / 0.140 V | 0.936 / 0.122 V | 1.048 / 0.106 V | 0.691 V | 0.706 V |
+  | fast_hot, VIN 1.45 V, VAUX 3.0 V | 2.135 V | 0.454 / 0.226 V | 0.312 / 0.188 V | 0.411 / 0.167 V | 0.553 / 0.150 V | 0.230 V | 0.363 V |
+
+  After the change the EA's own gain at the 20 mA gate is within 0.2 dB of its peak at all six conditions. The mirror-side cascode gained margin as well (0.13 V to 0.20 V at fast_hot). The folding sinks and NMOS cascodes keep at least 0.55 V above Vdsat at every condition. The larger devices cost about 1° of phase margin (76.5° at tt and 74.4° at fast_hot, 0.1 mA) and 0.3 µVrms of noise (33.1 µVrms at tt, 38.8 µVrms at fast_hot).
+
+  The 64 mV case is held as the row ea_headroom_slow_hot. A margin above 0 means that the output branch is still saturated at 20 mA. The rows ask for 0.1 V, at which the cascode still has about 0.1 V above its Vdsat.
+
+- **The 10 Hz loop gain at slow process and 110 °C is set by the clamp.** At 20 mA that crossing gives 53.3 dB with the new bias (`signoff sim signoff/picorail.toml loop --corner slow_cold --at temp=110`, schematic), and the same deck with the first bias gave 53.3 dB as well. With the clamp taken out of a copy of the deck, it gives 75.5 dB. The ea_block bench shows the same thing at 1 Hz. At the 20 mA gate the EA's own gain is 88.5 dB, but with the clamp on the gate it is only 57.0 dB (58.7 dB at fast_hot, 52.1 dB at fast_hot with VAUX 3.0 V). The headroom fix cannot raise this figure. It waits for the clamp.
+
+- **A loaded gain cannot show the EA's headroom.** We first read the knee from the loaded gain, fb to gate with the clamp on. At fast_hot it put the knee 0.18 V below the 20 mA gate, because the clamp's conductance grows with the gate and hides the EA. The bench now takes two 1 Hz runs at each held gate voltage, one driving fb and one injecting current into the gate. With the EA's output pin current (a 0 V source between its pin and the gate), these give its own transconductance and output conductance, and their ratio is the unloaded gain. Only pins and bench nets are used, so the figure still works on an extracted EA.
+
+- **The gate servo found false operating points.** The servo that holds the gate integrates the gate's error into fb. With a dc gain near 10⁶, one operating point at slow process and 110 °C converged with fb at 6 × 10⁵ V and the gate at VAUX, and the gain read there was −157 dB. A dc gain of 1000, with a tanh bound of ±0.2 V on what the servo adds to fb, removed it. The held gate is still within 0.1 µV of its setting.
+
+- **Comment figures.** The input pair's gm is 0.22 mS at 14.8 µA a side (the comment said 0.3 mS), and the folding sinks carry 31.6 µA (it said 30 µA). Each figure in the EA and bias comments now agrees with the tt operating point.
 
 ## Clamp
 
