@@ -28,7 +28,7 @@ Each entry is a failure met while the regulator was brought up, its cause and th
 
   The 64 mV case is held as the row ea_headroom_slow_hot. A margin above 0 means that the output branch is still saturated at 20 mA. The rows ask for 0.1 V, at which the cascode still has about 0.1 V above its Vdsat.
 
-- **The 10 Hz loop gain at slow process and 110 °C is set by the clamp.** At 20 mA that crossing gives 53.3 dB with the new bias (`signoff sim signoff/picorail.toml loop --corner slow_cold --at temp=110`, schematic), and the same deck with the first bias gave 53.3 dB as well. With the clamp taken out of a copy of the deck, it gives 75.5 dB. The ea_block bench shows the same thing at 1 Hz. At the 20 mA gate the EA's own gain is 88.5 dB, but with the clamp on the gate it is only 57.0 dB (58.7 dB at fast_hot, 52.1 dB at fast_hot with VAUX 3.0 V). The headroom fix cannot raise this figure. It waits for the clamp.
+- **The 10 Hz loop gain at slow process and 110 °C is set by the clamp.** At 20 mA that crossing gives 53.3 dB with the new bias (`signoff sim signoff/picorail.toml loop --corner slow_cold --at temp=110`, schematic), and the same deck with the first bias gave 53.3 dB as well. With the clamp taken out of a copy of the deck, it gives 75.5 dB. Fast process, 110 °C, VIN 1.45 V and VAUX 3.0 V gives 52.2 dB at 20 mA in the same way (`--corner fast_hot --at vdd=1.45 --at vaux=3.0`). The ea_block bench shows the same thing at 1 Hz. At the 20 mA gate the EA's own gain is 88.5 dB, but with the clamp on the gate it is only 57.0 dB (58.7 dB at fast_hot, 52.1 dB at fast_hot with VAUX 3.0 V). The headroom fix cannot raise this figure. It waits for the clamp.
 
 - **A loaded gain cannot show the EA's headroom.** We first read the knee from the loaded gain, fb to gate with the clamp on. At fast_hot it put the knee 0.18 V below the 20 mA gate, because the clamp's conductance grows with the gate and hides the EA. The bench now takes two 1 Hz runs at each held gate voltage, one driving fb and one injecting current into the gate. With the EA's output pin current (a 0 V source between its pin and the gate), these give its own transconductance and output conductance, and their ratio is the unloaded gain. Only pins and bench nets are used, so the figure still works on an extracted EA.
 
