@@ -39,8 +39,8 @@ XDUT vin vaux 0 vout vsense vref ibias trim_code4 trim_code3 trim_code2 trim_cod
 + trim_load trim_rst_n picorail
 
 .control
-save v(vout)
+save v(vout) v(xdut.gate) v(xdut.xpp.gp) v(xdut.xpp.gn) v(vaux)
 tran 1n 6u
-wrdata loadstep.dat v(vout)
+wrdata loadstep.dat v(vout) v(xdut.gate) v(xdut.xpp.gp) v(xdut.xpp.gn) v(vaux)
 .endc
 .end

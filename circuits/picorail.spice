@@ -12,7 +12,7 @@ Xclamp gate vout vaux gnd pb ibias clamp
 
 * SPIKE PATH
 Xsvsa vaux gnd vsense sv svf ibn_sv ibn_sf svsa
-Xpp vaux gnd sv svf gate ibn_pp ibn_pk pushpull
+Xpp vaux gnd vaux gnd sv svf gate ibn_pp ibn_pk pushpull
 
 * FEEDBACK AND TRIM
 Xdiv vsense gnd fb q4 q3 q2 q1 q0 qb4 qb3 qb2 qb1 qb0 divider

@@ -1,4 +1,4 @@
-.subckt pushpull vaux gnd in fast gate ibn ibk
+.subckt pushpull vaux gnd vdrv gdrv in fast gate ibn ibk
 
 * BIAS CHAIN
 XMP0 ibn ibn vaux vaux sg13_hv_pmos w=10u l=2u ng=5  ; five units take the 0.25 uA sink
@@ -22,12 +22,13 @@ XMT2 gate gn sn gnd sg13_hv_nmos w=5u l=0.6u  ; L = 0.6 um halves the DIBL of th
 
 * PEAK LIMIT
 * MT1 and MT2 draw their sources through 75:1 mirrors of a 2 uA reference, so a large swing on gp or gn
-* gives at most about 150 uA rather than an exponential current
+* gives at most about 150 uA rather than an exponential current. Their own supply pins vdrv and gdrv
+* carry the output devices' current alone, so a block bench reads it at pins.
 XMPK0 ibk ibk vaux vaux sg13_hv_pmos w=1u l=0.45u     ; 2 uA reference diode
-XMPK sp ibk vaux vaux sg13_hv_pmos w=75u l=0.45u ng=8 ; 150 uA limit, in triode while MT1 idles
+XMPK sp ibk vdrv vaux sg13_hv_pmos w=75u l=0.45u ng=8 ; 150 uA limit, in triode while MT1 idles
 XMPK1 nk ibk vaux vaux sg13_hv_pmos w=1u l=0.45u      ; 2 uA copy into the NMOS diode
 XMNK0 nk nk gnd gnd sg13_hv_nmos w=1u l=0.45u         ; 2 uA diode
-XMNK sn nk gnd gnd sg13_hv_nmos w=75u l=0.45u ng=8    ; 150 uA limit, in triode while MT2 idles
+XMNK sn nk gdrv gnd sg13_hv_nmos w=75u l=0.45u ng=8    ; 150 uA limit, in triode while MT2 idles
 
 * WIRE ESTIMATES
 Cwgp gp gnd 3f  ; wire estimate

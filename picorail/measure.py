@@ -135,6 +135,35 @@ def load_step(time, vout, rise_start, fall_start, settle_window=100e-9, band=0.0
 
 # LOAD TRAIN
 
+def first_move(time, signal, start, stop, step, direction):
+    """Time after start at which signal first stands step beyond its own extreme since start.
+
+    direction +1 looks for a rise above the lowest value so far, -1 for a fall below the highest.
+    The crossing is interpolated between samples.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasureError("the record needs matching time and signal arrays")
+    if direction not in (1, -1) or step <= 0:
+        raise MeasureError("a move needs a positive step and a direction of +1 or -1")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the window lies outside the record")
+    chosen = (time >= start) & (time <= stop)
+    window_time = time[chosen]
+    moved = direction * signal[chosen]
+    distance = moved - np.minimum.accumulate(moved)
+    beyond = np.nonzero(distance >= step)[0]
+    if beyond.size == 0:
+        raise MeasureError(f"the signal never moves {step} in the window")
+    index = beyond[0]
+    if index == 0:
+        return 0.0
+    share = (step - distance[index - 1]) / (distance[index] - distance[index - 1])
+    crossing = window_time[index - 1] + share * (window_time[index] - window_time[index - 1])
+    return float(crossing - start)
+
+
 def load_train(time, vout, light_window, heavy_window, start, period, width, count, band=0.01):
     """Worst droop and overshoot over a train of load steps, each against a settled reference.
 

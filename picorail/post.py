@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 
 from picorail import measure
 
@@ -26,8 +28,12 @@ def loop(args):
 
 
 def loadstep(args):
-    time, (vout,) = measure.read_wrdata(run_folder() / args.data, 1)
+    time, (vout, gate, gp, gn, vaux) = measure.read_wrdata(run_folder() / args.data, 5)
     figures = measure.load_step(time, vout, args.rise, args.fall)
+    figures["gate_lift_ns"] = 1e9 * measure.first_move(time, gate, args.rise, args.fall, 0.02, 1)
+    figures["gate_drop_ns"] = 1e9 * measure.first_move(time, gate, args.fall, time[-1], 0.02, -1)
+    figures["gp_room_v"] = float(np.min(vaux - gp))
+    figures["gn_min_v"] = float(np.min(gn))
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
 

@@ -139,3 +139,87 @@ def test_read_wrdata_garbled_fails(tmp_path, text):
 def test_read_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.dat", 1)
+
+
+# GATE MOVE
+
+def dip_then_rise(dip=0.015, dip_at=4e-9, slope=5e6):
+    """Gate that sags by dip until dip_at after 1 us, then rises at slope V/s."""
+    time = np.linspace(0, 2e-6, 20001)
+    gate = np.full_like(time, 1.8)
+    after = time >= 1e-6
+    elapsed = time[after] - 1e-6
+    sag = -dip * np.minimum(elapsed / dip_at, 1.0)
+    rise = slope * np.clip(elapsed - dip_at, 0, None)
+    gate[after] += sag + rise
+    return time, gate
+
+
+def test_first_move_measures_from_the_lowest_point():
+    time, gate = dip_then_rise()
+    # lowest at 4 ns, then 20 mV at 5 mV/ns takes 4 ns more
+    assert measure.first_move(time, gate, 1e-6, 2e-6, 0.02, 1) == pytest.approx(8e-9, abs=0.05e-9)
+
+
+def test_first_move_sign_and_step_matter():
+    time, gate = dip_then_rise()
+    assert measure.first_move(time, gate, 1e-6, 2e-6, 0.04, 1) == pytest.approx(12e-9, abs=0.05e-9)
+    # falling direction: the 15 mV sag never reaches 20 mV below the start
+    with pytest.raises(measure.MeasureError):
+        measure.first_move(time, gate, 1e-6, 1.003e-6, 0.02, -1)
+    assert measure.first_move(time, -gate, 1e-6, 2e-6, 0.02, -1) == pytest.approx(8e-9, abs=0.05e-9)
+
+
+def test_first_move_bad_input_fails():
+    time, gate = dip_then_rise()
+    with pytest.raises(measure.MeasureError):
+        measure.first_move(time, gate, 1e-6, 3e-6, 0.02, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.first_move(time, gate[:-1], 1e-6, 2e-6, 0.02, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.first_move(time, gate, 1e-6, 2e-6, 0.02, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.first_move(time, np.full_like(gate, 1.8), 1e-6, 2e-6, 0.02, 1)
+
+
+# LOADSTEP POST
+
+def write_loadstep(path, gate_rise_delay=6e-9):
+    time, vout = step_record()
+    gate = np.full_like(time, 1.8)
+    up = (time >= 1e-6 + gate_rise_delay) & (time < 3.5e-6)
+    gate[up] += 0.1
+    gate[time >= 3.5e-6 + 2 * gate_rise_delay] -= 0.1
+    gp = np.full_like(time, 3.3)
+    gp[(time > 2e-6) & (time < 2.01e-6)] = 3.45
+    gn = np.full_like(time, 0.3)
+    gn[(time > 4e-6) & (time < 4.01e-6)] = -0.2
+    vaux = np.full_like(time, 3.3)
+    # wrdata writes each vector as its own (x, y) pair of columns
+    columns = []
+    for signal in (vout, gate, gp, gn, vaux):
+        columns += [time, signal]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_post_loadstep_prints_gate_and_extremes(tmp_path, monkeypatch, capsys):
+    from picorail import post
+    write_loadstep(tmp_path / "loadstep.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loadstep", "--rise", "1e-6", "--fall", "3.5e-6"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(figures["gate_lift_ns"]) == pytest.approx(6.0, abs=1.1)
+    assert float(figures["gate_drop_ns"]) == pytest.approx(12.0, abs=1.1)
+    assert float(figures["gp_room_v"]) == pytest.approx(-0.15, abs=1e-6)
+    assert float(figures["gn_min_v"]) == pytest.approx(-0.2, abs=1e-6)
+    assert float(figures["droop_mv"]) == pytest.approx(82.0, abs=0.1)
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0 2\n1e-9 1 1e-9 2\n", "garbled\n"])
+def test_post_loadstep_missing_or_garbled_data_fails(tmp_path, monkeypatch, capsys, text):
+    from picorail import post
+    (tmp_path / "loadstep.dat").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loadstep", "--rise", "1e-6", "--fall", "3.5e-6"]) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
+    assert post.main(["loadstep", "--rise", "1e-6", "--fall", "3.5e-6"]) == 1
