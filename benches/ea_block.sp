@@ -28,7 +28,7 @@ Xbias vaux 0 ibias pb ncas pcas ibn_sv ibn_pp bias
 Xea vaux 0 vref fb gate ibias pb ncas pcas ea
 Xcomp gate 0 comp
 Xpass vin gate vout 0 pass
-Xclamp gate vout vaux 0 pb ibias clamp
+Xclamp gate vout vin vaux 0 pb ibias clamp
 Cgate gate 0 100f
 Rload vout 0 60
 Cload vout 0 50p

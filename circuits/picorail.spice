@@ -8,7 +8,7 @@ Xbias vaux gnd ibias pb ncas pcas ibn_sv ibn_pp bias
 Xea vaux gnd vref fb gate ibias pb ncas pcas ea
 Xcomp gate gnd comp
 Xpass vin gate vout gnd pass
-Xclamp gate vout vaux gnd pb ibias clamp
+Xclamp gate vout vin vaux gnd pb ibias clamp
 
 * SPIKE PATH
 Xsvsa vaux gnd vsense sv ibn_sv svsa
