@@ -13,18 +13,38 @@ Each entry is a failure met while the regulator was brought up, its cause and th
 
 ## Clamp
 
+The clamp is a PMOS (XMC) from the pass gate to vout whose gate sits one diode (XMD) below a knee node. The knee is a replica of the pass device (XMR, at a quarter of its 25 mA density) plus an offset resistor, so the gate can never rise more than about the knee above vout. A dropout sense (XMQ) shares the replica's gate with its source on vin. While VIN sits at VOUT, because VIN is absent or VOUT is following it up, XMQ takes the replica's current, the offset collapses and the clamp holds the pass VGS near its 0.1 mA value. Once VIN is a few tenths of a volt above VOUT, XMQ lets go and the knee returns to 0.56 V above the 20 mA VGS, where the clamp takes nothing from the EA.
+
+Operating point of the present clamp, from `op` in the loop bench (0.1 and 20 mA) and from the start-up bench at 1 µs ramps with VAUX up and VIN still at 0, schematic:
+
+| Quantity | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| offset resistor (rppd, 460 µm) | 234 kΩ | 255 kΩ | 214 kΩ |
+| its current and voltage in regulation | 2.97 µA, 0.695 V | 2.43 µA, 0.621 V | 3.03 µA, 0.649 V |
+| replica VGS | 0.883 V | 0.956 V | 0.787 V |
+| knee above vout in regulation | 1.578 V | 1.577 V | 1.436 V |
+| pass VGS at 0.1 / 20 mA | 0.757 / 1.021 V | 0.867 / 1.111 V | 0.612 / 0.924 V |
+| clamp leakage at 20 mA | 7 pA | 7 pA | 0.53 nA |
+| XMQ current in regulation, 0.1 mA | 0.5 nA | 2.6 nA | 0.4 nA |
+| VIN absent: XMQ current, offset | 3.40 µA, 53 mV | 3.33 µA, 65 mV | 3.44 µA, 43 mV |
+| VIN absent: pass VGS (= VGD) | 0.745 V | 0.848 V | 0.607 V |
+
+At slow_cold the knee sits 0.22 V below VAUX (3.0 V), so XMI1 leaves saturation and gives 2.4 µA rather than 3 µA. The clamp only guards the oxide there, and VAUX is below the 3.3 V rating at that corner anyway.
+
 - **A diode clamp loaded the EA.** The first clamp was a stack of an NMOS diode and a PMOS diode from the gate to vout. At 20 mA it already conducted and pulled VOUT 35 mV low at tt, and at fast_hot it leaked about 0.5 µA, which cut the 10 Hz loop gain to 52 dB. It was replaced by the replica-knee clamp, whose PMOS only conducts above a knee set by a replica of the pass device at its 25 mA density plus an offset.
-- **Start-up peak above 1.32 V.** With a 0.6 V offset (XROFF 74 µm) the gate starts 0.9 V above its 0.1 mA level when VIN arrives after VAUX, and VOUT peaked at 1.3255 V at tt. The offset trades this peak against the clamp's leakage into the EA at fast_hot. It was swept, VAUX first, with the loop bench at fast_hot and 20 mA:
+- **The knee set the start-up peak and the loop gain at once.** The replica-knee clamp had no dropout sense, so its knee had to be low enough for the VAUX-first start-up peak and high enough to keep its leakage out of the EA at fast_hot. Its offset was an rhigh resistor (w = 0.5 µm), whose comments gave 157 kΩ and 0.47 V at 58 µm. The kit's rhigh conducts over w − 0.04 µm, and its sheet resistance falls with temperature (−2300 ppm/K) as well as by 25% at bcs, so the true values were these. Offsets are from `op` in the loop bench at 20 mA, peaks are VAUX first from `signoff sim signoff/picorail.toml startup --corner CORNER --at aux_first=1`, and the loop gain is from `signoff sim signoff/picorail.toml loop --corner fast_hot --at iload=20m`, all with the rest of the present circuit:
 
-| XROFF length | Offset | Peak, tt | Peak, slow_cold | Peak, fast_hot | 10 Hz loop gain, fast_hot, 20 mA |
-|---|---|---|---|---|---|
-| 36 µm | 0.29 V | 1.2815 V | 1.2878 V | 1.2693 V | not run |
-| 50 µm | 0.41 V | 1.2994 V | 1.2967 V | 1.2839 V | 54.5 dB |
-| 58 µm | 0.47 V | 1.3088 V | 1.2995 V | 1.2916 V | 61.7 dB |
-| 64 µm | 0.51 V | 1.3154 V | 1.3010 V | 1.2971 V | 66.4 dB |
-| 74 µm | 0.60 V | 1.3255 V | 1.3030 V | 1.3059 V | 72 dB, with the first spike stage |
+| XROFF length | Resistance, tt / fast_hot | Offset, tt / slow_cold / fast_hot | Peak, tt | Peak, slow_cold | Peak, fast_hot | 10 Hz loop gain, fast_hot, 20 mA |
+|---|---|---|---|---|---|---|
+| 36 µm | 117 / 72 kΩ | 0.349 / 0.452 / 0.220 V | 1.2815 V | 1.2878 V | 1.2693 V | 41.3 dB |
+| 50 µm | 162 / 100 kΩ | 0.484 / 0.537 / 0.305 V | 1.2995 V | 1.2967 V | 1.2839 V | 54.5 dB |
+| 58 µm | 188 / 116 kΩ | 0.560 / 0.568 / 0.353 V | 1.3088 V | 1.2994 V | 1.2916 V | 61.7 dB |
+| 64 µm | 208 / 128 kΩ | 0.617 / 0.586 / 0.390 V | 1.3154 V | 1.3010 V | 1.2971 V | 66.4 dB |
+| 74 µm | 240 / 148 kΩ | 0.708 / 0.611 / 0.450 V | 1.3255 V | 1.3030 V | 1.3059 V | 72.2 dB |
 
-  58 µm was kept. It meets both the 1.32 V limit and the project's 60 dB loop-gain row, with about 11 mV and 1.7 dB to spare. A clamp with gain of its own, or one that is tight only while VIN − VOUT is small, would widen both margins.
+  With 58 µm the margins were 11 mV and 1.7 dB, at about 1 dB per 10 mV of knee, and the knee rested on a 0.24 µm² replica and a 0.9 µm² diode.
+- **A 1 µs VIN ramp with VAUX up overshot to 1.47 V.** The same clamp held the gate 1.5 V above vout at tt while VIN was absent, so VOUT followed VIN in triode until the gate had fallen about 0.8 V, and peaked at 1.4738 V (`signoff sim signoff/picorail.toml startup --corner tt --at ramp=1u`, VAUX first). No offset serves both this case and the loop gain, so the dropout sense XMQ was added. With it the same case peaks at 1.2127 V, and the knee could be raised and moved to rppd (+170 ppm/K, ±10%), which lifted the 10 Hz loop gain at fast_hot and 20 mA from 61.7 to 76.8 dB, within 0.3 dB of the figure with the clamp removed (77.0 dB). The replica (2.16 µm) and the level-shift diode (8 µm) were made four times larger against mismatch, and XMC now runs at 7.5 times the diode.
+- **A code-31 register could not be started by .ic.** The register is supplied from VOUT, which rests at ground for 20 µs while VIN is absent. A storage node set to 1.2 V by .ic fell to 0.52 V at once and to 25 mV within 1 µs at fast_hot, and the latches then woke at code 16. The code-31 bench instead writes code 31 with load pulses at VOUT level while VOUT is between 0.2 and 0.7 V, below the level at which the mux conducts, and prints the code it reads at the end.
 
 ## Spike path
 
