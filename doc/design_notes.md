@@ -31,6 +31,19 @@ Operating point of the present clamp, from `op` in the loop bench (0.1 and 20 mA
 
 At slow_cold the knee sits 0.22 V below VAUX (3.0 V), so XMI1 leaves saturation and gives 2.4 µA rather than 3 µA. The clamp only guards the oxide there, and VAUX is below the 3.3 V rating at that corner anyway.
 
+Start-up with the present clamp, from `signoff sim signoff/picorail.toml startup --corner CORNER --at ramp=100u` and the code-31 bench (`signoff sim signoff/picorail.toml startup_code31 --corner CORNER`), schematic. The 1 µs and 10 µs ramps are held by rows and the results table. One 100 µs run takes about 113 s of CPU at tt and up to 190 s at slow_cold, so the 100 µs ramps were run once and are not rows.
+
+| Case | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 100 µs ramps, VIN first: peak, VGS / VGD peak | 1.2004 V, 0.757 / 0.407 V | 1.2004 V, 0.867 / 0.618 V | 1.2004 V, 0.612 / 0.163 V |
+| 100 µs ramps, VAUX first: peak, VGS / VGD peak | 1.2003 V, 0.868 / 0.867 V | 1.2004 V, 0.973 / 0.972 V | 1.2004 V, 0.738 / 0.737 V |
+| 100 µs ramps, VIN first, 20 mA: peak | not run | 1.2004 V | 1.2004 V |
+| code 31, VAUX first, 0.1 mA: peak, final | 1.2528 V, 1.2491 V | 1.2534 V, 1.2491 V | 1.2527 V, 1.2491 V |
+
+Every 100 µs case settled to within 0.01% of its final value, which was 1.2000 to 1.2002 V.
+
+Two mismatch samples each gave a VAUX-first peak of 1.2020 and 1.2045 V at tt (`signoff sim signoff/picorail.toml startup --corner tt --samples 2`) and a 10 Hz loop gain of 76.4 and 77.3 dB at fast_hot and 20 mA (`signoff sim signoff/picorail.toml loop --corner fast_hot --samples 2`). The rows startup_peak_mismatch and loop_gain_10hz_mismatch hold 12 and 20 samples.
+
 - **A diode clamp loaded the EA.** The first clamp was a stack of an NMOS diode and a PMOS diode from the gate to vout. At 20 mA it already conducted and pulled VOUT 35 mV low at tt, and at fast_hot it leaked about 0.5 µA, which cut the 10 Hz loop gain to 52 dB. It was replaced by the replica-knee clamp, whose PMOS only conducts above a knee set by a replica of the pass device at its 25 mA density plus an offset.
 - **The knee set the start-up peak and the loop gain at once.** The replica-knee clamp had no dropout sense, so its knee had to be low enough for the VAUX-first start-up peak and high enough to keep its leakage out of the EA at fast_hot. Its offset was an rhigh resistor (w = 0.5 µm), whose comments gave 157 kΩ and 0.47 V at 58 µm. The kit's rhigh conducts over w − 0.04 µm, and its sheet resistance falls with temperature (−2300 ppm/K) as well as by 25% at bcs, so the true values were these. Offsets are from `op` in the loop bench at 20 mA, peaks are VAUX first from `signoff sim signoff/picorail.toml startup --corner CORNER --at aux_first=1`, and the loop gain is from `signoff sim signoff/picorail.toml loop --corner fast_hot --at iload=20m`, all with the rest of the present circuit:
 
@@ -44,6 +57,7 @@ At slow_cold the knee sits 0.22 V below VAUX (3.0 V), so XMI1 leaves saturation 
 
   With 58 µm the margins were 11 mV and 1.7 dB, at about 1 dB per 10 mV of knee, and the knee rested on a 0.24 µm² replica and a 0.9 µm² diode.
 - **A 1 µs VIN ramp with VAUX up overshot to 1.47 V.** The same clamp held the gate 1.5 V above vout at tt while VIN was absent, so VOUT followed VIN in triode until the gate had fallen about 0.8 V, and peaked at 1.4738 V (`signoff sim signoff/picorail.toml startup --corner tt --at ramp=1u`, VAUX first). No offset serves both this case and the loop gain, so the dropout sense XMQ was added. With it the same case peaks at 1.2127 V, and the knee could be raised and moved to rppd (+170 ppm/K, ±10%), which lifted the 10 Hz loop gain at fast_hot and 20 mA from 61.7 to 76.8 dB, within 0.3 dB of the figure with the clamp removed (77.0 dB). The replica (2.16 µm) and the level-shift diode (8 µm) were made four times larger against mismatch, and XMC now runs at 7.5 times the diode.
+- **The EA block bench's highest gate fell by 0.2 to 0.3 V.** With the loop open and the 60 Ω load, VOUT rises until the pass device is in triode and VIN − VOUT is small, so the dropout sense holds the gate 1.0 to 1.2 V above VIN. The figure went from 2.96, 2.80 and 2.81 V to 2.64, 2.63 and 2.62 V at tt, slow_cold and fast_hot (`signoff sim signoff/picorail.toml ea_block --corner CORNER`), still above the 2.55 V row and the 2.45 V that slow_cold needs at 20 mA. It now reads the clamp rather than the EA's own swing.
 - **A code-31 register could not be started by .ic.** The register is supplied from VOUT, which rests at ground for 20 µs while VIN is absent. A storage node set to 1.2 V by .ic fell to 0.52 V at once and to 25 mV within 1 µs at fast_hot, and the latches then woke at code 16. The code-31 bench instead writes code 31 with load pulses at VOUT level while VOUT is between 0.2 and 0.7 V, below the level at which the mux conducts, and prints the code it reads at the end.
 
 ## Spike path
