@@ -43,7 +43,7 @@ Xea vaux 0 vref fb ea_out ibias pb ncas pcas ea
 Vprobe ea_out gate 0
 Xcomp gate 0 comp
 Xpass vin gate vout 0 pass
-Xclamp gate vout vaux 0 pb ibias clamp
+Xclamp gate vout vin vaux 0 pb ibias clamp
 Cgate gate 0 100f
 Rload vout 0 60
 Cload vout 0 50p
