@@ -42,6 +42,16 @@ CORNER ?= tt
 sim: netlist
 	$(SIGNOFF) sim signoff/picorail.toml $(BENCH) --corner $(CORNER)
 
+# SPIKE STIMULUS
+# the spike block bench replays the sense line of the fast_hot load step; remake it after a change
+# that moves the load step
+.PHONY: spike-stimulus
+spike-stimulus: netlist
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim signoff/picorail.toml loadstep --corner fast_hot -j 1 --out build/stimulus
+	PYTHONPATH=$(CURDIR) $(PYTHON) benches/spike_stimulus.py \
+	  build/stimulus/spec/loadstep/fast_hot/loadstep.dat \
+	  --run "signoff sim signoff/picorail.toml loadstep --corner fast_hot, schematic" > benches/spike_stimulus.inc
+
 clean:
 	rm -rf build
 

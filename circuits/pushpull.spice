@@ -1,11 +1,13 @@
 .subckt pushpull vaux gnd vdrv gdrv in fast gate ibn ibk
 
 * BIAS CHAIN
+* The diodes run at ten times the output devices' idle so that nb and bp recover within about 60 ns
+* after an edge pulls charge through R3 or R4, and a train of load edges cannot pump them.
 XMP0 ibn ibn vaux vaux sg13_hv_pmos w=10u l=2u ng=5  ; five units take the 0.25 uA sink
-XMP5 nb ibn vaux vaux sg13_hv_pmos w=40u l=2u ng=4        ; two units, 0.1 uA into the NMOS diode
-XMN5 nb nb gnd gnd sg13_hv_nmos w=125u l=0.6u ng=10 ; 2.5 MT2 widths: MT2 runs 1.9 times denser at VDS 2.2 V, so it idles near 0.04 uA
-XMN6 bp nb gnd gnd sg13_hv_nmos w=50u l=0.6u ng=5    ; same as MT2 and at a similar VDS, so the sides track
-XMP3 bp bp vaux vaux sg13_hv_pmos w=200u l=0.45u ng=20 ; 4/3 of MT1, so MT1 idles at 3/4 of the current MN6 copies from MT2
+XMP5 nb ibn vaux vaux sg13_hv_pmos w=40u l=2u ng=4   ; 20 units, 0.98 uA into the NMOS diode
+XMN5 nb nb gnd gnd sg13_hv_nmos w=125u l=0.6u ng=10 ; 25 MT2 widths at nb = 0.51 V: MT2 runs 2.1 times denser at VDS 2.2 V, so it idles near 0.08 uA
+XMN6 bp nb gnd gnd sg13_hv_nmos w=50u l=0.6u ng=5    ; 10 MT2 widths at VDS 2.84 V, 0.92 uA into MP3, so the PMOS side follows the NMOS side
+XMP3 bp bp vaux vaux sg13_hv_pmos w=200u l=0.45u ng=20 ; 13.3 MT1 widths, so MT1 idles near 0.08 uA
 
 * PMOS SIDE
 XCBP bp vaux cap_cmim w=26u l=26u                    ; 1 pF holds bp while C1's charge passes through R3
@@ -28,7 +30,7 @@ XMPK0 ibk ibk vaux vaux sg13_hv_pmos w=1u l=0.45u     ; 2 uA reference diode
 XMPK sp ibk vdrv vaux sg13_hv_pmos w=75u l=0.45u ng=8 ; 150 uA limit, in triode while MT1 idles
 XMPK1 nk ibk vaux vaux sg13_hv_pmos w=1u l=0.45u      ; 2 uA copy into the NMOS diode
 XMNK0 nk nk gnd gnd sg13_hv_nmos w=1u l=0.45u         ; 2 uA diode
-XMNK sn nk gdrv gnd sg13_hv_nmos w=75u l=0.45u ng=8    ; 150 uA limit, in triode while MT2 idles
+XMNK sn nk gdrv gnd sg13_hv_nmos w=75u l=0.45u ng=8    ; 165 uA limit from the 2.2 uA copy, in triode while MT2 idles
 
 * WIRE ESTIMATES
 Cwgp gp gnd 3f  ; wire estimate

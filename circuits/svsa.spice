@@ -34,11 +34,11 @@ XCB cgb gnd cap_cmim w=26u l=26u                     ; 1 pF: without it MC's Cgs
 * The tap current C dV/dt enters the common-gate input at x, so the fast output moves with the slope of
 * vsense within a nanosecond or two, long before the pair's integrated output does.
 XRT vsense tap gnd rppd w=2u l=2.3u b=0              ; 300 ohm, damps the tap against the bond and wire inductance of vsense
-XCT tap x cap_cmim w=60u l=60u                       ; 5.4 pF, about 9 uA for each mV/ns of slope
-XMS x sref gnd gnd sg13_hv_nmos w=120u l=2u ng=12    ; 60 uA sink, 30 units
-XMC fast cgb x gnd sg13_hv_nmos w=60u l=1u ng=6      ; common gate, 60 uA, gm near 0.8 mS at tt
-XMPL fast ibf vaux vaux sg13_hv_pmos w=24u l=1u ng=2 ; 48 uA, so only 12 uA flows in RL and fast rests near vaux - 0.6 V
-XRL vaux fast gnd rhigh w=0.5u l=16.9u b=0           ; 50 kohm sets the DC level and a 4 ns memory with the 80 fF on fast
+XCT tap x cap_cmim w=60u l=60u                       ; 5.4 pF, 5.4 uA for each mV/ns of slope
+XMS x sref gnd gnd sg13_hv_nmos w=120u l=2u ng=12    ; 61 uA sink, 30 units
+XMC fast cgb x gnd sg13_hv_nmos w=60u l=1u ng=6      ; common gate, 61 uA, gm 0.72 mS at tt
+XMPL fast ibf vaux vaux sg13_hv_pmos w=24u l=1u ng=2 ; 44 uA, so only 17 uA flows in RL and fast rests near vaux - 0.9 V
+XRL vaux fast gnd rhigh w=0.5u l=16.9u b=0           ; 50 kohm sets the DC level, and with the 90 fF on fast a memory of about 4 ns
 
 * WIRE ESTIMATES
 Cwtail tail gnd 5f      ; wire estimate

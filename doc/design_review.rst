@@ -44,7 +44,7 @@ First review
      - startup, both orders, every corner
    * - fb floats while vout is too low for any mux switch to conduct, and start-up can stall
      - medium
-     - 1 MΩ rhigh keeper from fb to tap 16
+     - rhigh keeper of 1.19 MΩ from fb to tap 16
      - startup at slow_cold in both orders
    * - whole-circuit transients need about 1.3 ms of simulated time in CI
      - medium

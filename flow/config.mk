@@ -9,8 +9,8 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-# VOUT stays within 1.08 to 1.32 V, so the kit's 1.2 V Liberty set is used at
-# every step, and the flow repairs at the slow and fast corners together.
+# The register runs from VOUT, 1.2 V in regulation, so the kit's 1.2 V Liberty set is used at
+# every step, and the flow repairs at its slow (1.08 V) and fast (1.32 V) corners together.
 KIT_LIB_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib

@@ -91,15 +91,23 @@ Two mismatch samples each gave a VAUX-first peak of 1.2020 and 1.2045 V at tt (`
 
 - **Oscillation at slow process, −20 °C and VAUX 3.6 V.** The trim bench, with its step capped at 1 ns, showed VOUT ringing by ±30 mV for 3 µs after the falling load edge in one mismatch sample at tt, −20 °C and VAUX 3.6 V. The loadstep bench at slow process, −20 °C and VAUX 3.6 V, a crossing of the specification's ranges that no corner holds, never settled: VOUT swung from 1.15 to 1.31 V with a period near 1.5 µs. The stage kicks the pass gate, the gate kicks VOUT through the pass device's gate capacitance, and the SVSA, comparing vsense with its 0.5 µs average, answers with the opposite side. At −20 °C the subthreshold slope is steepest and at 3.6 V the SVSA swing is largest, so the loop gain of this cycle is highest there. Three cures were tried on that loadstep and on the ringing trim sample: 1 kΩ source resistors on MT1 and MT2, C1 and C2 cut to 0.2 pF, and Cz raised to 7.35 pF. All three settled both cases. The larger Cz raised the VAUX-first start-up peak at tt to 1.3156 V, too close to 1.32 V, so C1 and C2 were cut to 0.2 pF, the simplest. The crossing is kept as the row recovery_fall_cold_high_vaux (368.6 ns, `signoff sim signoff/picorail.toml loadstep --corner slow_cold,fast_hot,tt`). The trim bench's default 5 ns step had not shown the ringing at all.
 
+- **Bias charge-pumped by a train of edges.** Under the load train the level stage's output kept swinging ±0.23 V at 1 MHz, because VOUT's mV-level load regulation sits against the 0.5 µs average with a gain near 70. Each swing passed C1 and C2, and the diode-biased ends of R3 and R4 rectified it: nb sank from 0.35 V to 0.18 to 0.27 V and bp rose by 0.05 to 0.09 V, so the NMOS side weakened and the overshoot grew edge by edge to 147.5 mV at fast_hot. A lower level-stage gain (a 90 kΩ rhigh across its load) cut the swing but lost the overshoot response (219 mV on one step) and was taken out. The bias diodes now carry ten times the current at ten times the width (MP5, MN5, MN6 and MP3), which leaves the output devices' idle where it was and shortens the bias nodes' recovery from about 0.6 µs to about 60 ns, as estimated from the diodes' transconductance into the 1 pF bypasses. The train then gives 118.4 mV of droop and 128.2 mV of overshoot at fast_hot, both worst at the first edge (`signoff sim signoff/picorail.toml loadtrain --corner fast_hot`).
+
 ## Droop at fast_hot
 
-The droop limit is 150 mV. After the scaling above, fast_hot gave 155 mV (overshoot 94.5 mV), while tt gave 120.8 mV and slow_cold 105.3 mV. Three attempts were recorded at fast_hot:
+The droop limit is 150 mV, and we aimed at 135 mV at every corner. The first spike path gave 156.4 mV at fast_hot. Its waveform (`signoff sim signoff/picorail.toml loadstep --corner fast_hot`, the deck rerun alone in ngspice with the gate, gp, gn and the push-pull currents saved) shows the cause. VOUT fell 9 mV by 2 ns into the edge, 33 mV by 4 ns and bottomed at 12.3 ns. The gate was dragged 50 mV down through the pass device's gate capacitance. The push-pull PMOS carried 0.4 µA at 6 ns, 3 µA at 8 ns and 54 µA at 12.6 ns, because the SVSA integrates the sense voltage (about 0.1 V at its output by 5 ns) and the subthreshold PMOS needs about 60 mV of gp per e-fold at 110 °C. The spike path was late, not weak.
 
-1. PMOS side at 15 µm (the present design): 155 mV.
-2. PMOS side at 24 µm: the run never finished, because the stage went into a large-signal oscillation after the falling edge.
-3. Cz cut from 5 pF to 3 pF, for a faster gate: 159 mV at fast_hot, and tt no longer settled within 1 µs. Reverted.
+The first three attempts, made before that waveform was read, missed the mechanism and are kept only as history: a 15 µm PMOS side gave 155 mV, a 24 µm one oscillated after the falling edge, and a 3 pF Cz gave 159 mV. The attempts below aimed at the delay in the first 15 ns.
 
-The best figure was 155 mV. Cutting C1 and C2 to 0.2 pF against the oscillation above moved it to 156.4 mV, and the row stays open with that figure. The spike block bench shows the cause. With 0.3 pF networks the push-pull stage moved only 1.2 pC onto the gate per edge at fast_hot, against 3.8 pC at tt and 5.6 pC at slow_cold, because the subthreshold slope is shallowest at 110 °C and the same swing on the output gates buys the least current. The EA slews the gate at its 30 µA tail current, about 2 V/µs into the gate load, which is close to what the edge needs in 100 ns. A larger tail with a degenerated pair would raise the slew without raising the loop's unity-gain frequency, and a push-pull bias that rises with temperature would restore the hot spike charge. Both are left until the whole specification is built.
+To size the answer, the push-pull was replaced in a scratch copy of the fast_hot deck by an ideal current into the gate, which is not part of the product. A current of 100 µA that starts 1, 3, 5 or 8 ns into the edge left 33, 62, 92 and 135 mV of early droop (200 µA: 14, 43, 77 and 127 mV). The full 3 pC in one pulse overshot VOUT by 200 to 400 mV, so the drive must follow the need rather than dump a fixed charge.
+
+1. **Slope stage in place of the level stage.** A common-gate NMOS on a tap capacitor turns the sense slope (C dV/dt) into current within a nanosecond or two. The first cut, with a 15 kΩ load, moved its output only 0.26 V by 12 ns (182.5 mV droop, fast_hot, scratch deck with ideal references for the peak limit). The gate of the common-gate device had no bypass, and in the next cut it fell 21 mV of the source's 25 mV by 4 ns, so its VGS barely moved. A 1 pF bypass fixed that. With a 5.4 pF tap and a 300 kΩ load the droop fell to 115 mV, but the stage answers the slope only: the slow rise of VOUT after the falling edge (1 to 2 mV/ns) gave an overshoot of 178 mV, and at slow_cold the output's DC level, set by two current sources across 300 kΩ, sat at 0.95 V with the common-gate device in triode (127 mV droop).
+2. **Level-sensing common gate.** The gate held on a replica above the reference tap's 0.5 µs average and the source on vsense through 500 Ω and a capacitor, with a resistor load. Its DC level was defined, but its output can rise only by its drop across the load, so the fast_hot overshoot reached 218 mV (droop 146 mV).
+3. **Slope stage beside the level stage (present design).** The first SVSA stays as the level stage on C1 and C2, and the slope stage drives gp through its own 0.34 pF. The slope stage carries the first 10 ns of a droop and the level stage the rest of the edge and the overshoot. With the peak limit in real devices, `signoff sim signoff/picorail.toml loadstep` gives 89.2, 77.3 and 118.4 mV of droop and 69.0, 54.0 and 120.3 mV of overshoot at tt, slow_cold and fast_hot, and 74.8 and 52.8 mV at slow_cold with VAUX 3.6 V. Eight mismatch samples at tt give 88.5 to 90.0 mV of droop and 68.7 to 72.8 mV of overshoot.
+
+A matching 0.34 pF from the slope stage to gn was tried for the pull-down peak. It loaded gn, diluted the level stage's coupling, and raised the fast_hot overshoot to 145.7 mV with a 33.0 µA pull-down peak, so it was taken out.
+
+The gate still first stands 20 mV above its lowest point only 8.4 to 9.9 ns into the edge (gate_lift, printed as a stretch row against the plan's 5 ns), because the slope stage needs about 0.3 V on gp before the PMOS conducts tens of µA. That budget is unmet, and the droop rows it was set for are met.
 
 ## Benches
 
