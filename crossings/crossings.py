@@ -86,7 +86,8 @@ def crossing_corner(crossing, corners):
 def crossings_config(source):
     """The source configuration with the crossings as its corners, and its rows on the benches run there.
 
-    A row limited to named corners is left out, since it holds a figure at those corners alone.
+    A row limited to named corners is left out, since it holds a figure at those corners alone, and so
+    is a row with mismatch samples, which holds its figure over samples at tt and not at a crossing.
     """
     benches = [bench for bench in source.get("bench", []) if bench["name"] in BENCHES]
     missing = set(BENCHES) - {bench["name"] for bench in benches}
@@ -95,7 +96,7 @@ def crossings_config(source):
     corner_keys = {"vdd", "temp"} | {key for corner in source["corner"] for key in corner.get("params", {})}
     rows = []
     for row in source.get("spec", []):
-        if row["figure"].split(".")[0] not in BENCHES or "corners" in row:
+        if row["figure"].split(".")[0] not in BENCHES or "corners" in row or "samples" in row:
             continue
         fixed = corner_keys & set(row.get("at", {}))
         if fixed:
@@ -186,7 +187,8 @@ class Run:
         return " ".join(f"{key}={value}" for key, value in self.point)
 
     def command(self):
-        command = ["signoff", "sim", CONFIG, self.bench, "--corner", self.crossing.name, "-j", "1"]
+        command = ["signoff", "sim", CONFIG, self.bench, "--corner", self.crossing.name, "-j", "1",
+                   "--samples", "0"]
         for key, value in self.point:
             command += ["--at", f"{key}={value}"]
         return command + ["--out", self.folder]
@@ -393,7 +395,7 @@ def report(config, runs, outcomes, seconds, jobs):
                      f"{corner['params']['vaux']} V | {corner['res']}, {corner['cap']} | {header} |")
     lines += ["", "The generated configuration build/crossings/picorail_crossings.toml carries these corners, the "
               f"cells and benches of {SOURCE}, and the rows of the benches run here that hold at every corner. "
-              "Rows limited to named corners are left out. Each run's deck was read back, and its model sections, "
+              "Rows limited to named corners and rows with mismatch samples are left out. Each run's deck was read back, and its model sections, "
               "temperature and rails are the crossing's.", ""]
 
     lines += ["## Results", ""]

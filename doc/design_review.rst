@@ -79,6 +79,66 @@ Second review
      - the start-up bench prints VOUT at 70 µs, 40 µs after the later ramp
      - row startup_final, 1.164 to 1.236 V, both orders
 
+Review of the first circuit and of the plan for the drawn core
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - the droop at fast_hot is set in the first 15 ns, where the follower's VGS rises and the gate is dragged down, and the push-pull peaked 5 ns after the minimum
+     - high
+     - a slope stage on a 5.4 pF tap beside the level stage, its own coupling onto gp, peak currents limited by 75:1 mirrors
+     - loadstep rows droop and overshoot at every corner (118.4 mV worst, fast_hot) and droop_mismatch and overshoot_mismatch at tt; gate_lift prints the delay to the gate's first 20 mV rise (8.4 to 9.9 ns, a stretch row against the 5 ns budget, unmet)
+   * - the clamp's knee was misstated and had no mismatch margin, and it set both the VAUX-first peak and the 10 Hz loop gain
+     - high
+     - a dropout sense that lowers the knee while VIN is near VOUT, the offset on rppd, replica and diode four times larger
+     - startup rows at every corner, startup_peak_mismatch (12 samples at tt) and loop_gain_10hz_mismatch (20 samples at fast_hot)
+   * - a 1 µs VIN ramp with VAUX up lets VOUT follow VIN to 1.45 to 1.50 V
+     - high
+     - the dropout sense holds the gate near its light-load level while VIN is near VOUT
+     - startup_fast_peak and startup_fast_final, 1 µs ramps in both orders; 100 µs ramps run once and recorded in the design notes
+   * - the spike path's bias nodes are charge-pumped by a train of load edges
+     - medium
+     - the push-pull bias diodes run at ten times the output devices' idle
+     - loadtrain rows train_droop and train_overshoot at every corner
+   * - gp and gn swing beyond the rails, where a junction would clip the drive
+     - medium
+     - gp and gn touch only gate poly, resistor poly and MIM plates
+     - loadstep rows gp_room and gn_low at 0.4 V beyond the rails; the junction check waits for the drawn core and is pending
+   * - the EA's output branch leaves saturation at the 20 mA gate at slow process and 110 °C
+     - medium
+     - wider loads and cascodes, the PMOS cascode bias moved up
+     - ea_block rows ea_headroom at every corner and ea_headroom_slow_hot; the 10 Hz loop-gain loss at that crossing was the clamp's and is held by the clamp's rows and the crossings record
+   * - pending rows that were not true
+     - medium
+     - each row carries the figure, corner and run that hold
+     - signoff/pending read against the runs of the CI that lands it
+   * - a device-current probe inside a drawn block voids once its extraction is simulated
+     - high
+     - the spike block bench reads its currents at block pins (the output devices have their own supply pins vdrv and gdrv), and in-loop figures read labelled nets only
+     - spike_block rows; every bench with the layout keys in waits for the drawn core and is pending
+   * - schematic corners and the drawn core did not fit one piece of work
+     - medium
+     - the corners are closed on the schematic first, and the core is drawn next
+     - the order of the work; the drawn core is pending
+   * - a voltage-mode SVSA is linear in the first 5 ns and gives about 0.1 V where about 0.3 V is needed
+     - high
+     - the slope stage answers C dV/dt of the tap rather than the integrated sense voltage
+     - spike_block replays the loop's own fast_hot sense waveform; loadstep's gate_lift
+   * - a circuit fault planted in a drawn block moves no figure
+     - medium
+     - the fault that must move a model figure goes in the divider
+     - not built yet, pending with the model
+   * - a mismatch row with no corners runs at tt, while the 10 Hz loop gain's margin is thinnest at fast_hot
+     - medium
+     - that row's samples run at fast_hot, the start-up peak's at tt
+     - loop_gain_10hz_mismatch and startup_peak_mismatch
+
 Trimmed error budget
 --------------------
 

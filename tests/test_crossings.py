@@ -115,6 +115,7 @@ SOURCE = {
         {"name": "vout_typical", "figure": "dc.vout_v", "min": 1.188, "corners": ["tt"]},
         {"name": "noise", "figure": "noise.vn_uvrms", "max": 80},
         {"name": "startup_peak", "figure": "startup.peak_v", "max": 1.32, "at": {"aux_first": [0, 1]}},
+        {"name": "droop_mismatch", "figure": "loadstep.droop_mv", "max": 150, "samples": 8},
     ],
 }
 

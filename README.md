@@ -10,10 +10,11 @@ picorail is a hard macro for IHP SG13G2: a capacitor-less NMOS low-dropout regul
      bias ──► EA (out) ───────────┼──────┬─────┤    │
        │   vref ─►(+)             │      │     └─┬──┘
        │     fb ─►(−)        push-pull   ├─ comp (Rz, Cz)
-       │                      ▲      ▲   └─ clamp ──┤ source
-       └──► SVSA ─── C1, R3 ──┘      │              │
-             ▲   └── C2, R4 ─────────┘              ├──► vout, 50 pF load
-             │                                      │
+       │                     ▲  ▲    ▲   └─ clamp ──┤ source
+       ├──► SVSA level ─ C1 ─┘  │    │    (vin, vaux)│
+       │     ▲        └─ C2 ────┼────┘              ├──► vout, 50 pF load
+       └──► SVSA slope ─ C1F ───┘                   │
+             ▲                                      │
  vsense ─────┴───────────────────────── Kelvin sense at the load
     │
  divider ── 32 taps ── PMOS tree mux ── fb
@@ -21,7 +22,7 @@ picorail is a hard macro for IHP SG13G2: a capacitor-less NMOS low-dropout regul
  trim_code[4:0], trim_load, trim_rst_n ──► trim_reg (standard cells on vout)
 ```
 
-The SVSA compares vsense with its own 0.5 µs average, so a load edge swings its output by volts. Two high-pass networks couple that swing onto a subthreshold PMOS and NMOS pair on the pass gate, which idle at about 0.04 µA a side. The clamp keeps the pass VGS a little above its full-load value while VIN is absent, so VOUT cannot overshoot far when VIN arrives late. The design is described in doc/spike_path.md and doc/design_notes.md, and the plan's review in doc/design_review.rst.
+The SVSA has two stages on the sense line. Its level stage compares vsense with its own 0.5 µs average, so a load edge swings its output by volts. Its slope stage turns the current of a 5.4 pF tap, C dV/dt, into a voltage within a nanosecond or two, ahead of the level stage in the first 10 ns of a droop. High-pass networks couple both onto a subthreshold PMOS and NMOS pair on the pass gate, which idle near 0.08 µA a side and whose peak current is limited to about 150 µA by mirrors. The clamp limits the pass VGS, and while VIN is near VOUT (VIN absent or ramping) it holds the gate near its light-load level, so VOUT cannot overshoot when VIN arrives late or fast. The design is described in doc/spike_path.md and doc/design_notes.md, and the plan's review in doc/design_review.rst.
 
 ## Results
 
@@ -66,7 +67,7 @@ bash .ci/run        # sets up, builds, tests, and runs signoff on every configur
 make setup test     # sets up, then the tests alone: pytest and the Icarus and ngspice benches of the trim register
 ```
 
-`make sim BENCH=loadstep CORNER=fast_hot` runs one bench at one corner while designing.
+`make sim BENCH=loadstep CORNER=fast_hot` runs one bench at one corner while designing. `make crossings` runs each block's shortest bench and the whole-regulator benches at the crossings of the specification's ranges and writes doc/crossings.md (about 10 minutes on 6 jobs, outside CI). `make spike-stimulus` remakes the spike block bench's sense waveform from a fast_hot load step.
 
 ## Sign-off
 
@@ -100,6 +101,7 @@ The trim register is supplied from vout, so it loses its code whenever VOUT coll
 | benches/ | ngspice decks and the register's Icarus benches |
 | picorail/ | the trim procedure, the trim bench and the measurement code |
 | flow/ | OpenROAD configuration and scripts for trim_reg |
-| signoff/ | picorail.toml, the copy of the locked limits, pending |
+| signoff/ | picorail.toml, the copies of the locked limits, pending |
+| crossings/ | the crossings harness, which writes its configuration into build/crossings |
 | tests/ | pytest cases, tests/cases/ (own inputs), tests/faults/ (deliberate-bug patches) |
-| doc/ | design notes, the review table and the spike path |
+| doc/ | design notes, the review table, the spike path and the crossings record |
