@@ -154,14 +154,41 @@ def write_config():
 
 # PLAN
 
+PARAM = re.compile(r"^\.param\s+(?P<name>\w+)\s*=\s*(?P<value>[^\s{}]+)\s*$", re.IGNORECASE)
+
+
+def deck_defaults(config, bench):
+    """The plain .param values of a bench's deck, which a run takes for a key that its point leaves out."""
+    decks = [entry.get("deck") for entry in config["bench"] if entry["name"] == bench]
+    if not decks or not decks[0]:
+        return {}
+    try:
+        text = Path(decks[0]).read_text()
+    except OSError as error:
+        raise HarnessError(f"cannot read the deck of {bench}: {error}") from None
+    return {match["name"]: match["value"] for match in map(PARAM.match, text.splitlines()) if match}
+
+
 def at_points(config, bench):
-    """Every combination of at-values that the rows on a bench ask for, one tuple of (key, value) each."""
+    """Every combination of at-values that the rows on a bench ask for, one tuple of (key, value) each.
+
+    Each point names every key that any row on the bench sets, because signoff expands a row's own
+    at-list for a key that the command leaves out, and a point then holds more than one run. A key
+    that a row does not set takes the deck's own .param value.
+    """
+    rows = [row for row in config["spec"] if row["figure"].split(".")[0] == bench]
+    keys = sorted({key for row in rows for key in row.get("at", {})})
+    defaults = None
     points = set()
-    for row in config["spec"]:
-        if row["figure"].split(".")[0] != bench:
-            continue
-        at = row.get("at", {})
-        keys = sorted(at)
+    for row in rows:
+        at = dict(row.get("at", {}))
+        for key in keys:
+            if key not in at:
+                if defaults is None:
+                    defaults = deck_defaults(config, bench)
+                if key not in defaults:
+                    raise HarnessError(f"row {row['name']} leaves out {key}, and the deck of {bench} gives it no value")
+                at[key] = defaults[key]
         lists = [at[key] if isinstance(at[key], list) else [at[key]] for key in keys]
         for values in itertools.product(*lists):
             points.add(tuple((key, str(value)) for key, value in zip(keys, values)))

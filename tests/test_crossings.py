@@ -234,3 +234,28 @@ def test_missed_row_is_listed(tmp_path, monkeypatch):
     assert "- phase_margin missed at slow_cold_bcs (loop, iload=100u): 37.1 deg against at least 45" in text
     assert "| not run | not run | **37.1 missed** | not run |" in text
     assert "1 of them were misses" in text
+
+
+def test_at_points_pin_every_key_of_the_bench(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "startup.sp").write_text("title\n.param aux_first=1\n.param ramp=10u\n.param start={ramp*2}\n")
+    monkeypatch.chdir(tmp_path)
+    config = {"bench": [{"name": "startup", "deck": "benches/startup.sp"}], "spec": [
+        {"name": "peak", "figure": "startup.peak_v", "at": {"aux_first": [0, 1]}},
+        {"name": "fast_peak", "figure": "startup.peak_v", "at": {"ramp": "1u", "aux_first": [0, 1]}},
+    ]}
+    assert crossings.at_points(config, "startup") == [
+        (("aux_first", "0"), ("ramp", "10u")), (("aux_first", "0"), ("ramp", "1u")),
+        (("aux_first", "1"), ("ramp", "10u")), (("aux_first", "1"), ("ramp", "1u"))]
+
+
+def test_at_points_key_without_a_default_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "dc.sp").write_text("title\n")
+    monkeypatch.chdir(tmp_path)
+    config = {"bench": [{"name": "dc", "deck": "benches/dc.sp"}], "spec": [
+        {"name": "a", "figure": "dc.vout_v", "at": {"iload": "20m"}},
+        {"name": "b", "figure": "dc.vout_v"},
+    ]}
+    with pytest.raises(crossings.HarnessError):
+        crossings.at_points(config, "dc")
