@@ -117,9 +117,10 @@ The gate still first stands 20 mV above its lowest point only 8.4 to 9.9 ns into
 
 ## Crossings and load train
 
-The crossings are run by `make crossings` and recorded in the crossings record (Crossings, Results). The load train is `signoff sim signoff/picorail.toml loadtrain --corner CORNER`. Each entry below is open and listed.
+The crossings are run by `make crossings` and recorded in the crossings record (Crossings, Results). The load train is `signoff sim signoff/picorail.toml loadtrain --corner CORNER`.
 
-- **Start-up peak above 1.32 V, VAUX first.** VOUT peaked at 1.3316 V at slow process, −20 °C, VIN 1.65 V and VAUX 3.6 V, and at 1.3277 V at fast_hot with wcs resistors and capacitors, against 1.2842 V at slow_cold with bcs passives and 1.2916 V at fast_hot. The peak rises with VAUX and with the rhigh sheet resistance, which sets the clamp's offset, and rhigh moves by ±25% between its corners against transistors that may move the other way.
-- **10 Hz loop gain 52.2 dB at 20 mA, fast process, 110 °C, VIN 1.45 V, VAUX 3.0 V.** Moving one rail at a time from fast_hot (`signoff sim signoff/picorail.toml loop --corner fast_hot --at iload=20m --at vdd=1.45`, then `--at vaux=3.0`) gave 54.5 dB and 58.7 dB, so the low VIN costs most. At the crossing's operating point the gate sits at 2.135 V and the clamp's output PMOS conducts 0.127 µA, against 2.124 V and 0.087 µA at fast_hot. The EA's output cascode stays saturated (VSD 0.41 V, VDSAT 0.17 V).
-- **Droop at the fast crossings.** The loadstep gave 159.5 mV at fast process, 110 °C and both rails at the bottom, and 155.2 mV at fast_hot with wcs passives, beside the 156.4 mV already open at fast_hot. At VAUX 3.0 V the spike block's PMOS side lifts the gate with only 4.8 µA.
-- **Overshoot grows along a train of load edges.** With ten 0.1 to 20 mA steps at 1 MHz, the overshoot at fast_hot grew from 124.7 mV after the first falling edge to 164.6 mV after the tenth, against 121.1 mV for the lone step, and the droop stayed near 157 mV. tt gave 124.6 mV of droop and 71.7 mV of overshoot, slow_cold 108.0 mV and 51.4 mV. This is the charge pumping of the spike path's bias nodes. The train's rows stay open until that bias holds under repeated edges.
+- **The first circuit missed six rows at the crossings.** The VAUX-first start-up peak reached 1.3316 V at slow process, −20 °C, VIN 1.65 V and VAUX 3.6 V and 1.3277 V at fast_hot with wcs passives, the 10 Hz loop gain fell to 52.2 dB at 20 mA at fast process, 110 °C and both rails low, and the droop reached 159.5 and 155.2 mV at the two fast crossings. The dropout-sensing clamp and the slope stage mend all of them. The present design meets every row at every crossing but the four below.
+- **gate_lift** (a stretch row) is 8.4 to 10.2 ns at the crossings, as at the corners.
+- **spike_peak_down** is 35.5 µA at fast process, 110 °C, VIN 1.45 V and VAUX 3.0 V, as at fast_hot. It is listed.
+- **ea_gate_high is 2.375 V at fast process, 110 °C, VIN 1.45 V and VAUX 3.0 V**, against the row's 2.55 V. With the loop open VOUT rises to VIN, so the clamp's dropout sense holds the gate about 0.9 V above VIN, and the figure reads the clamp rather than the EA's swing. In regulation the gate needs 2.135 V there at 20 mA, and the EA's own headroom (ea_headroom, from pins) is met at every corner and crossing. The row is listed until the EA block bench reads the EA's swing with the clamp's dropout sense held off.
+- **The load-train overshoot grew edge by edge in the first circuit** (124.7 mV after the first falling edge to 164.6 mV after the tenth at fast_hot). The stiffer push-pull bias (spike path) mends it: 130.6 mV at fast_hot, worst at the first edge, and 89.2 and 77.3 mV of droop and 63.2 and 47.6 mV of overshoot at tt and slow_cold.
