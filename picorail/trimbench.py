@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from picorail import trim
-from picorail.spicerun import SimulationError, TimeStepStop, parse_results, run_ngspice
+from picorail.spicerun import SimulationError, parse_results, run_ngspice
 
 log = logging.getLogger("picorail.trimbench")
 
@@ -44,8 +44,8 @@ TRIM_WINDOW = 0.5e-6
 CHECK_WINDOW = 0.2e-6
 TIME_STEP = 5e-9
 # ngspice's own step control stopped a few nanoseconds into a trim-pin edge in some
-# mismatch samples. Such a run is repeated with a 1 ns ceiling on the step, which ran
-# every one of them through at 1.7 times the CPU time.
+# mismatch samples. Every run has a 1 ns ceiling on the step, which ran each of those
+# through at 1.7 times the CPU time. A stop is a failed run, since any ngspice error voids it.
 MAX_STEP = 1e-9
 
 LOGIC_HIGH = 1.2
@@ -354,12 +354,6 @@ def read_environment(env):
 # MAIN
 def simulate(name, title, header, netlist, circuit, schedule, workdir):
     deck = workdir / f"{name}.spice"
-    deck.write_text(deck_text(title, header, netlist, circuit, schedule))
-    try:
-        return run_ngspice(deck, workdir)
-    except TimeStepStop as error:
-        log.warning("%s; repeating it with the step capped at %g s", error, MAX_STEP)
-    deck = workdir / f"{name}_capped.spice"
     deck.write_text(deck_text(title, header, netlist, circuit, schedule, max_step=MAX_STEP))
     return run_ngspice(deck, workdir)
 

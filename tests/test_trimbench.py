@@ -268,44 +268,38 @@ def test_command_known_answer(signoff_env, monkeypatch, capsys):
     assert "chose code 18" in (signoff_env / "trimbench.log").read_text()
 
 
-def test_command_repeats_a_time_step_stop_with_capped_step(signoff_env, monkeypatch, capsys):
+def test_command_runs_every_deck_with_capped_step(signoff_env, monkeypatch, capsys):
     decks = []
-    outcomes = ["stop", "trim_run_ok.log", "trim_check_ok.log"]
+    outcomes = ["trim_run_ok.log", "trim_check_ok.log"]
 
     def fake(deck, workdir):
         decks.append(Path(deck))
-        outcome = outcomes[len(decks) - 1]
-        if outcome == "stop":
-            raise TimeStepStop(f"{Path(deck).name}: ngspice exited with 1, see x.log: doAnalyses: TRAN:  "
-                                  "Timestep too small; time = 5.40465e-06")
-        return case(outcome)
+        return case(outcomes[len(decks) - 1])
 
     monkeypatch.setattr(trimbench, "run_ngspice", fake)
     assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 0
-    assert [deck.name for deck in decks] == ["trim_run.spice", "trim_run_capped.spice", "check_run.spice"]
-    tran = [line for line in decks[1].read_text().splitlines() if line.startswith("tran ")]
-    assert tran[0].split()[-2:] == ["0", "1e-09"]
+    assert [deck.name for deck in decks] == ["trim_run.spice", "check_run.spice"]
+    for deck in decks:
+        tran = [line for line in deck.read_text().splitlines() if line.startswith("tran ")]
+        assert tran[0].split()[-2:] == ["0", "1e-09"]
     assert "trim_code = 18" in capsys.readouterr().out
-    assert "repeating it with the step capped" in (signoff_env / "trimbench.log").read_text()
 
 
-@pytest.mark.parametrize("first, second", [
-    (SimulationError("trim_run.spice: ngspice reported a failure, see x.log: no such vector vout"), None),
-    (TimeStepStop("trim_run.spice: ngspice exited with 1, see x.log: Timestep too small; time = 1e-06"),
-     TimeStepStop("trim_run_capped.spice: ngspice exited with 1, see y.log: Timestep too small; time = 2e-06")),
+@pytest.mark.parametrize("error", [
+    SimulationError("trim_run.spice: ngspice reported a failure, see x.log: no such vector vout"),
+    TimeStepStop("trim_run.spice: ngspice exited with 1, see x.log: Timestep too small; time = 1e-06"),
 ])
-def test_command_fails_when_repeat_cannot_help(signoff_env, monkeypatch, capsys, first, second):
-    errors = [first, second]
+def test_command_fails_on_a_failed_run_without_repeating_it(signoff_env, monkeypatch, capsys, error):
     calls = []
 
     def fake(deck, workdir):
         calls.append(Path(deck).name)
-        raise errors[len(calls) - 1]
+        raise error
 
     monkeypatch.setattr(trimbench, "run_ngspice", fake)
     assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 1
-    assert len(calls) == (1 if second is None else 2)
-    assert str(second or first).split(":")[0] in capsys.readouterr().err
+    assert calls == ["trim_run.spice"]
+    assert "trim_run.spice" in capsys.readouterr().err
 
 
 def test_command_fails_on_missing_value(signoff_env, monkeypatch, capsys):

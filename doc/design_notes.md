@@ -113,7 +113,7 @@ The gate still first stands 20 mV above its lowest point only 8.4 to 9.9 ns into
 
 - **The 50 pF load as one capacitor.** The kit's cap_cmim device stops at about 8 pF, so each bench builds the load from seven 68.95 µm plates.
 - **Time step too small in the reload bench.** Reset was asserted in the same nanosecond as VIN began to fall, and ngspice stopped at 4.001 µs with a time step of 1e-20 s on node vin. Reset now falls 0.2 µs earlier, which is also the order the port rules ask for.
-- **Time step too small at trim-pin edges.** Some mismatch samples of the trim bench, and the reload bench once at slow_cold, stopped with a 6e-21 s time step a nanosecond or two into an edge on a trim pin, reset or load pin. The stop was deterministic, at the same instant whatever the solver (KLU or Sparse), pivot tolerance or Newton iteration limit. ngspice names the first supply node that fails its test (vin, or vaux once vin was made a source node), so the report does not point at the cause, which was not found. A 10 pF or 1 nF capacitor on vin, 10 or 20 ns pin edges, rshunt, trapezoidal integration and stricter truncation control (trtol=1) each cured some cases and not others. Every bench now runs with trtol=1, abstol=1e-10 and vntol=1e-5, which is still far below the 0.1 mV that the trim measurement resolves. A trim-bench run that still stops is repeated once with the step capped at 1 ns, and the repeat is logged. The cap ran all 21 decks that had stopped under one option set or another, at about 1.7 times the CPU time, and the whole trim bench at every corner (96 runs) with it. The last CI run needed no repeat.
+- **Time step too small at trim-pin edges.** Some mismatch samples of the trim bench, and the reload bench once at slow_cold, stopped with a 6e-21 s time step a nanosecond or two into an edge on a trim pin, reset or load pin. The stop was deterministic, at the same instant whatever the solver (KLU or Sparse), pivot tolerance or Newton iteration limit. ngspice names the first supply node that fails its test (vin, or vaux once vin was made a source node), so the report does not point at the cause, which was not found. A 10 pF or 1 nF capacitor on vin, 10 or 20 ns pin edges, rshunt, trapezoidal integration and stricter truncation control (trtol=1) each cured some cases and not others. Every bench now runs with trtol=1, abstol=1e-10 and vntol=1e-5, which is still far below the 0.1 mV that the trim measurement resolves. The trim bench first repeated a stopped run with the step capped at 1 ns. The cap ran all 21 decks that had stopped under one option set or another, at about 1.7 times the CPU time. With the slope stage in, the trim run of mismatch sample 5 at slow_cold stopped 5.40 µs in, at a load edge, and its capped repeat gave 0.033% of error. Sign-off voided the four checks that rested on it, because the bench's log line carried ngspice's own error, and any ngspice error voids a run. Every trim and check run now has the 1 ns ceiling from the start and is never repeated, so a stop fails the run.
 
 ## Crossings and load train
 
