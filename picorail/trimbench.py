@@ -43,10 +43,12 @@ VAUX_SETTLE = 0.4e-6
 TRIM_WINDOW = 0.5e-6
 CHECK_WINDOW = 0.2e-6
 TIME_STEP = 5e-9
-# ngspice's own step control stopped a few nanoseconds into a trim-pin edge in some
-# mismatch samples. Every run has a 1 ns ceiling on the step, which ran each of those
-# through at 1.7 times the CPU time. A stop is a failed run, since any ngspice error voids it.
-MAX_STEP = 1e-9
+# ngspice stopped with a 1e-21 s step 0.6 to 0.8 ns into a 2 ns trim-pin edge in some mismatch
+# samples at slow process: the step, growing again after the edge's first corner, reached about
+# 0.35 ns, the next one crossed the register's input threshold, and no shorter step converged
+# from there. A vertex every 0.1 ns along each digital edge keeps the step at or below 0.1 ns
+# through the edge; elsewhere ngspice chooses its own step.
+DIGITAL_VERTEX = 0.1e-9
 
 LOGIC_HIGH = 1.2
 VREF = 1.0
@@ -61,8 +63,9 @@ class BenchError(RuntimeError):
 
 # WAVEFORMS
 class Waveform:
-    def __init__(self, value=0.0):
+    def __init__(self, value=0.0, vertex=None):
         self.points = [(0.0, value)]
+        self.vertex = vertex
 
     @property
     def value(self):
@@ -77,8 +80,20 @@ class Waveform:
             self.points.append((start, self.value))
         self.points.append((start + edge, value))
 
+    def vertices(self):
+        """The points as written: with a vertex length, each edge cut into equal pieces no longer."""
+        if not self.vertex:
+            return list(self.points)
+        out = [self.points[0]]
+        for (t0, v0), (t1, v1) in zip(self.points, self.points[1:]):
+            if v1 != v0:
+                pieces = math.ceil((t1 - t0) / self.vertex * (1 - 1e-9))
+                out += [(t0 + (t1 - t0) * k / pieces, v0 + (v1 - v0) * k / pieces) for k in range(1, pieces)]
+            out.append((t1, v1))
+        return out
+
     def pwl(self):
-        return "PWL(" + " ".join(f"{t * 1e9:.3f}n {v:.6g}" for t, v in self.points) + ")"
+        return "PWL(" + " ".join(f"{t * 1e9:.3f}n {v:.6g}" for t, v in self.vertices()) + ")"
 
 
 @dataclass
@@ -101,9 +116,9 @@ class Schedule:
     def __post_init__(self):
         self.rails = {"vin": Waveform(), "vaux": Waveform()}
         self.load = Waveform()
-        self.bits = [Waveform() for _ in range(5)]
-        self.strobe = Waveform()
-        self.reset_n = Waveform()
+        self.bits = [Waveform(vertex=DIGITAL_VERTEX) for _ in range(5)]
+        self.strobe = Waveform(vertex=DIGITAL_VERTEX)
+        self.reset_n = Waveform(vertex=DIGITAL_VERTEX)
         self.trimmed = False
 
     def power_up(self, load):
@@ -248,7 +263,7 @@ def trim_header(lines):
 
 
 # DECKS
-def deck_text(title, header, netlist, circuit, schedule, max_step=None):
+def deck_text(title, header, netlist, circuit, schedule):
     lines = [
         f"* picorail trim bench: {title}",
         f".include {header}",
@@ -286,7 +301,7 @@ def deck_text(title, header, netlist, circuit, schedule, max_step=None):
         "set num_threads=1",
         "set numdgt=10",
         "save v(vout)",
-        f"tran {TIME_STEP:.3g} {schedule.stop:.6g}" + (f" 0 {max_step:.3g}" if max_step else ""),
+        f"tran {TIME_STEP:.3g} {schedule.stop:.6g}",
     ]
     for window in schedule.windows:
         lines.append(f"meas tran {window.name} avg v(vout) from={window.start:.6g} to={window.stop:.6g}")
@@ -354,7 +369,7 @@ def read_environment(env):
 # MAIN
 def simulate(name, title, header, netlist, circuit, schedule, workdir):
     deck = workdir / f"{name}.spice"
-    deck.write_text(deck_text(title, header, netlist, circuit, schedule, max_step=MAX_STEP))
+    deck.write_text(deck_text(title, header, netlist, circuit, schedule))
     return run_ngspice(deck, workdir)
 
 

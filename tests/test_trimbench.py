@@ -193,6 +193,38 @@ def test_code_outside_range_fails():
         trimbench.check_schedule(1.45, 3.0, 32)
 
 
+# EDGES
+def test_digital_edge_cut_into_vertices():
+    wave = trimbench.Waveform(vertex=0.1e-9)
+    wave.move(1e-6, 1.2, 2e-9)
+    wave.move(2e-6, 0.0, 2e-9)
+    points = wave.vertices()
+    rise = [p for p in points if 1e-6 <= p[0] <= 1.002e-6 + 1e-15]
+    fall = [p for p in points if 2e-6 <= p[0] <= 2.002e-6 + 1e-15]
+    assert len(rise) == len(fall) == 21
+    assert [v for _, v in rise] == pytest.approx([0.06 * k for k in range(21)])
+    assert [v for _, v in fall] == pytest.approx([1.2 - 0.06 * k for k in range(21)])
+    assert all(b[0] - a[0] == pytest.approx(0.1e-9) for a, b in zip(rise, rise[1:]))
+    assert set(wave.points) <= set(points)
+    assert [t for t, _ in points] == sorted(t for t, _ in points)
+
+
+def test_short_edge_rounds_pieces_up_and_flat_stays_whole():
+    wave = trimbench.Waveform(vertex=0.1e-9)
+    wave.move(1e-6, 1.2, 0.25e-9)
+    points = wave.vertices()
+    assert points[0] == (0.0, 0.0) and points[1] == (1e-6, 0.0)
+    assert len(points) == 5
+    assert max(b[0] - a[0] for a, b in zip(points[1:], points[2:])) <= 0.1e-9 * (1 + 1e-6)
+
+
+def test_analog_waveform_written_as_set():
+    wave = trimbench.Waveform()
+    wave.move(1e-6, 20e-3, 100e-9)
+    assert wave.vertices() == wave.points == [(0.0, 0.0), (1e-6, 0.0), (1.1e-6, 20e-3)]
+    assert wave.pwl() == "PWL(0.000n 0 1000.000n 0 1100.000n 0.02)"
+
+
 # DECK
 def pwl_values(deck, source):
     match = re.search(rf"^{source} \S+ 0 PWL\(([^)]*)\)", deck, re.MULTILINE)
@@ -217,8 +249,11 @@ def test_deck_text():
     assert lines[tran].split() == ["tran", "5e-09", f"{schedule.stop:.6g}"]
     assert sum("cap_cmim w=68.95u l=68.95u" in line and line.split()[1:3] == ["vout", "0"] for line in lines) == 7
     assert "Ribias vaux ibias 1G noisy=0" in lines and "Rvref vref_src vref 1k noisy=0" in lines
-    for source, wave in [("Iload", schedule.load), ("Vtrim_code3", schedule.bits[3]), ("Vtrim_load", schedule.strobe)]:
-        assert pwl_values(deck, source) == pytest.approx(flatten(wave.points), abs=1e-12)
+    assert pwl_values(deck, "Iload") == pytest.approx(flatten(schedule.load.points), abs=1e-12)
+    for source, wave in [("Vtrim_code3", schedule.bits[3]), ("Vtrim_load", schedule.strobe)]:
+        written = pwl_values(deck, source)
+        assert written == pytest.approx(flatten(wave.vertices()), abs=1e-12)
+        assert len(written) > 2 * len(wave.points)
     meas = [line for line in lines if line.startswith("meas tran")]
     assert meas[0] == f"meas tran tb_code8 avg v(vout) from={schedule.windows[0].start:.6g} to={schedule.windows[0].stop:.6g}"
     assert len(meas) == 2 and lines[-1] == ".end"
@@ -268,7 +303,7 @@ def test_command_known_answer(signoff_env, monkeypatch, capsys):
     assert "chose code 18" in (signoff_env / "trimbench.log").read_text()
 
 
-def test_command_runs_every_deck_with_capped_step(signoff_env, monkeypatch, capsys):
+def test_command_runs_every_deck_once_without_a_step_ceiling(signoff_env, monkeypatch, capsys):
     decks = []
     outcomes = ["trim_run_ok.log", "trim_check_ok.log"]
 
@@ -281,7 +316,7 @@ def test_command_runs_every_deck_with_capped_step(signoff_env, monkeypatch, caps
     assert [deck.name for deck in decks] == ["trim_run.spice", "check_run.spice"]
     for deck in decks:
         tran = [line for line in deck.read_text().splitlines() if line.startswith("tran ")]
-        assert tran[0].split()[-2:] == ["0", "1e-09"]
+        assert len(tran) == 1 and len(tran[0].split()) == 3
     assert "trim_code = 18" in capsys.readouterr().out
 
 

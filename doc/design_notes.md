@@ -113,7 +113,7 @@ The gate still first stands 20 mV above its lowest point only 8.4 to 9.9 ns into
 
 - **The 50 pF load as one capacitor.** The kit's cap_cmim device stops at about 8 pF, so each bench builds the load from seven 68.95 µm plates.
 - **Time step too small in the reload bench.** Reset was asserted in the same nanosecond as VIN began to fall, and ngspice stopped at 4.001 µs with a time step of 1e-20 s on node vin. Reset now falls 0.2 µs earlier, which is also the order the port rules ask for.
-- **Time step too small at trim-pin edges.** Some mismatch samples of the trim bench, and the reload bench once at slow_cold, stopped with a 6e-21 s time step a nanosecond or two into an edge on a trim pin, reset or load pin. The stop was deterministic, at the same instant whatever the solver (KLU or Sparse), pivot tolerance or Newton iteration limit. ngspice names the first supply node that fails its test (vin, or vaux once vin was made a source node), so the report does not point at the cause, which was not found. A 10 pF or 1 nF capacitor on vin, 10 or 20 ns pin edges, rshunt, trapezoidal integration and stricter truncation control (trtol=1) each cured some cases and not others. Every bench now runs with trtol=1, abstol=1e-10 and vntol=1e-5, which is still far below the 0.1 mV that the trim measurement resolves. The trim bench first repeated a stopped run with the step capped at 1 ns. The cap ran all 21 decks that had stopped under one option set or another, at about 1.7 times the CPU time. With the slope stage in, the trim run of mismatch sample 5 at slow_cold stopped 5.40 µs in, at a load edge, and its capped repeat gave 0.033% of error. Sign-off voided the four checks that rested on it, because the bench's log line carried ngspice's own error, and any ngspice error voids a run. Every trim and check run now has the 1 ns ceiling from the start and is never repeated, so a stop fails the run.
+- **Time step too small at trim-pin edges.** Some mismatch samples of the trim bench, and the reload bench once at slow_cold, stopped with a 6e-21 s time step a nanosecond or two into an edge on a trim pin, reset or load pin. The stop was deterministic, at the same instant whatever the solver (KLU or Sparse), pivot tolerance or Newton iteration limit. ngspice names the first supply node that fails its test (vin, or vaux once vin was made a source node), so the report does not point at the cause, which was not found. A 10 pF or 1 nF capacitor on vin, 10 or 20 ns pin edges, rshunt, trapezoidal integration and stricter truncation control (trtol=1) each cured some cases and not others. Every bench now runs with trtol=1, abstol=1e-10 and vntol=1e-5, which is still far below the 0.1 mV that the trim measurement resolves. The trim bench first repeated a stopped run with the step capped at 1 ns. The cap ran all 21 decks that had stopped under one option set or another, at about 1.7 times the CPU time. With the slope stage in, the trim run of mismatch sample 5 at slow_cold stopped 5.40 µs in, at a load edge, and its capped repeat gave 0.033% of error. Sign-off voided the four checks that rested on it, because the bench's log line carried ngspice's own error, and any ngspice error voids a run. Every trim and check run then had the 1 ns ceiling from the start and is never repeated, so a stop fails the run. CI on that design still lost one trim run: mismatch sample 7 at slow_cold stopped 3.40477 µs in, 0.77 ns into the 2 ns rise of trim_load, with the ceiling and with more Newton iterations (itl4=100 and 1000), and the ceiling had made each run slow: 44 s for the trim deck and 70 s for the check deck in a run of eight samples at slow_cold, so the 96 runs of the trim rows needed about 1370 s of CI's 2225 s on 8 cores. In the saved waveform of that run the step, cut short at the edge's first corner, had doubled back up to 0.35 ns when the pin stood at 0.46 V, on the register's input threshold; the next step failed and no shorter one converged after it. Both earlier stops (sample 5 at 5.40 µs, sample 2 at 3.30 µs under backward Euler) sat 0.6 to 0.8 ns into a rising trim-pin edge at slow process. The trim bench now writes every digital pin edge with a vertex every 0.1 ns, so the step cannot grow past 0.1 ns while a pin crosses the threshold, and the step ceiling is gone. With it all 24 trim decks (three corners, eight samples) ran, the two that had stopped among them, at 19 s each against 48 s with the ceiling, and `signoff sim signoff/picorail.toml trim -j 8` ran all 96 runs of the trim rows in 598 s on 8 cores: trimmed error 0.024 to 0.166%, untrimmed 0.020 to 0.316%. Why a step of 0.35 ns across the threshold leaves ngspice with no step that converges is not known; the cure is aimed at where every stop fell.
 
 ## Crossings and load train
 
