@@ -26,37 +26,49 @@ The SVSA has two stages on the sense line. Its level stage compares vsense with 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, as printed by `signoff run signoff/picorail.toml` in a whole CI run (`bash .ci/run` on a clean clone, 2026-12-24, 652 s on 8 cores). The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner. No layout is drawn yet, so no figure is from an extracted netlist.
+Every figure below is from the schematic, with junction areas and estimated wire loads, as printed by `signoff run signoff/picorail.toml` in a whole CI run (`bash .ci/run` on a clean clone of commit 2f4bf49, 2026-12-24, 1030 s on 8 cores, SIGNOFF OPEN). The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner; the mismatch rows are at the corner named. No layout is drawn yet, so no figure is from an extracted netlist.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| VOUT at reset code, 0.1 mA / 20 mA | 1.164 to 1.236 V (tt 1.188 to 1.212 V) | 1.2001 / 1.2000 V | 1.1999 / 1.1999 V | 1.2002 / 1.1995 V |
-| droop, 0.1 to 20 mA in 100 ns | ≤ 150 mV | 123.0 mV | 107.5 mV | **156.4 mV, unmet** |
-| overshoot, 20 to 0.1 mA | ≤ 150 mV | 65.6 mV | 50.8 mV | 121.1 mV |
-| recovery to 10 mV, rising edge | ≤ 1000 ns | 172 ns | 166 ns | 197 ns |
-| recovery to 10 mV, falling edge | ≤ 1000 ns | 204 ns | 250 ns | 258 ns |
-| recovery, falling edge, VAUX 3.6 V | ≤ 1000 ns | | 369 ns | |
-| phase margin, 0.1 mA / 20 mA | ≥ 45° | 77.5° / 95.8° | 79.5° / 98.5° | 75.5° / 92.6° |
-| loop gain at 10 Hz, worst load | ≥ 60 dB (own row) | 75.2 dB | 74.2 dB | 61.7 dB |
-| output noise, 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms (stretch 40) | 32.8 µVrms | 29.9 µVrms | 38.4 µVrms |
-| PSR at 1 kHz, 1.45 V, 20 mA | ≥ 40 dB | 81.5 dB | 82.9 dB | 56.7 dB |
+| VOUT at reset code, 0.1 mA / 20 mA | 1.164 to 1.236 V (tt 1.188 to 1.212 V) | 1.2001 / 1.2000 V | 1.1999 / 1.1999 V | 1.2002 / 1.2001 V |
+| droop, 0.1 to 20 mA in 100 ns | ≤ 150 mV | 89.2 mV | 77.3 mV | 118.3 mV |
+| overshoot, 20 to 0.1 mA | ≤ 150 mV | 69.0 mV | 54.0 mV | 120.2 mV |
+| droop / overshoot, 8 mismatch samples | ≤ 150 mV (own rows) | 90.0 / 72.8 mV | | |
+| droop / overshoot, ten edges at 1 MHz | ≤ 150 mV (own rows) | 89.2 / 63.2 mV | 77.3 / 47.6 mV | 118.3 / 130.6 mV |
+| recovery to 10 mV, rising edge | ≤ 1000 ns | 328 ns | 303 ns | 368 ns |
+| recovery to 10 mV, falling edge | ≤ 1000 ns | 139 ns | 128 ns | 204 ns |
+| recovery, falling edge, VAUX 3.6 V | ≤ 1000 ns (own row) | | 186 ns | |
+| phase margin, 0.1 mA / 20 mA | ≥ 45° | 75.2° / 95.7° | 77.1° / 98.5° | 73.2° / 92.3° |
+| loop gain at 10 Hz, worst load | ≥ 60 dB (own row) | 70.7 dB | 69.7 dB | 72.1 dB |
+| loop gain at 10 Hz, 20 mA, 20 mismatch samples | ≥ 60 dB (own row) | | | 71.1 dB |
+| output noise, 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms (stretch 40) | 33.6 µVrms | 30.5 µVrms | 39.1 µVrms |
+| PSR at 1 kHz, 1.45 V, 20 mA | ≥ 40 dB | 81.3 dB | 82.7 dB | 75.1 dB |
 | PSR at 100 kHz, 1.45 V, 20 mA | stretch ≥ 25 dB | 41.5 dB | 42.9 dB | 38.6 dB |
-| quiescent current, both rails, 0.1 mA | ≤ 250 µA | 110.0 µA | not required | not required |
-| error after trim | ≤ 0.5% | 0.145% | 0.138% | 0.166% |
-| error before trim, reported only | none | 0.240% | 0.228% | 0.275% |
-| start-up peak, VIN first / VAUX first | ≤ 1.32 V | 1.201 / 1.309 V | 1.200 / 1.299 V | 1.202 / 1.292 V |
+| quiescent current, both rails, 0.1 mA | ≤ 250 µA | 182.2 µA | not required | not required |
+| error after trim | ≤ 0.5% | 0.139% | 0.166% | 0.135% |
+| error before trim, reported only | none | 0.316% | 0.302% | 0.312% |
+| start-up peak, 10 µs ramps, VIN first / VAUX first | ≤ 1.32 V | 1.201 / 1.204 V | 1.201 / 1.204 V | 1.201 / 1.204 V |
+| start-up peak, 1 µs ramps, VIN first / VAUX first | ≤ 1.32 V (own row) | 1.208 / 1.223 V | 1.204 / 1.217 V | 1.202 / 1.231 V |
+| start-up peak, VIN first, 20 mA load, 1 µs / 10 µs ramps | ≤ 1.32 V (own row) | 1.207 / 1.201 V | 1.203 / 1.201 V | 1.201 / 1.201 V |
+| start-up peak, VAUX first, register at code 31 | ≤ 1.32 V (own row) | | | 1.253 V |
+| start-up peak, VAUX first, 12 mismatch samples | ≤ 1.32 V (own row) | 1.206 V | | |
 | start-up settling, 20 to 40 µs after the later ramp | ≤ 1% | 0% | 0% | 0% |
-| VOUT 40 µs after the later ramp | 1.164 to 1.236 V (own row) | 1.200 V | 1.200 V | 1.200 V |
-| pass VGS and VGD peak in start-up | ≤ 3.3 V (own row) | 1.51 V | 1.77 V | 1.22 V |
-| VOUT after a VIN dropout and reload | ≤ 0.05% (own row) | 0.017% | 0.020% | 0.014% |
-| trim span, code 0 / code 31 against code 16 | ±4% | −4.03 / +4.09% | −4.03 / +4.09% | −4.03 / +4.08% |
+| VOUT 40 µs after the later ramp, every ramp and load | 1.164 to 1.236 V (own rows) | 1.200 V | 1.200 V | 1.200 V |
+| pass VGS and VGD peak in start-up | ≤ 3.3 V (own rows) | 0.87 V | 0.97 V | 0.74 V |
+| VOUT after a VIN dropout and reload | ≤ 0.05% (own row) | 0.005% | 0.007% | 0.003% |
+| trim span, code 0 / code 31 against code 16 | ±4% | −4.03 / +4.09% | −4.03 / +4.09% | −4.02 / +4.08% |
 | trim step, smallest / largest | 0.2 to 0.3% (own rows) | 0.242 / 0.282% | 0.242 / 0.283% | 0.242 / 0.281% |
-| highest pass gate from the EA, loop open | ≥ 2.55 V (own row) | 2.96 V | 2.80 V | 2.81 V |
+| highest pass gate from the EA, loop open | ≥ 2.55 V (own row) | 2.64 V | 2.63 V | 2.62 V |
+| EA output headroom at the 20 mA gate | ≥ 0.1 V (own rows) | 0.436 V | 0.299 V (0.210 V at 110 °C) | 0.521 V |
+| push-pull idle current, PMOS / NMOS side | ≤ 0.15 µA (own rows) | 0.076 / 0.081 µA | 0.066 / 0.088 µA | 0.081 / 0.073 µA |
+| push-pull idle, 20 mismatch samples, PMOS / NMOS | ≤ 0.15 µA (own rows) | 0.088 / 0.095 µA | | |
+| push-pull peak current, lifting / pulling the gate | ≥ 60 µA (own rows) | 156 / 72.4 µA | 144 / 81.0 µA | 88.1 / **35.7 µA, unmet** |
+| gate's first 20 mV rise after the load edge starts | stretch ≤ 5 ns | **8.9 ns, unmet** | **8.7 ns, unmet** | **9.9 ns, unmet** |
 | model against transistors, noise | ≤ 2 dB | not built | not built | not built |
 
-The spike path's own rows are in doc/spike_path.md. Its peak-current rows are missed at every corner but slow_cold's pull-down, because the stage had to be scaled down twice for stability. The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate. Both planted faults are caught.
+The rest of the spike path's rows (SVSA gain, transconductance, gp and gn swing beyond the rails) are in doc/spike_path.md. `make crossings` ran each block's shortest bench at the four crossings of process, temperature and rails that no corner holds; doc/crossings.md records every figure and the command that made it. The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate. Both planted faults are caught.
 
-What is not met or not built yet is listed in signoff/pending, which CI prints: the droop at fast_hot, the push-pull peak-current rows, the layout of the core and everything that depends on it, and the model.
+What is not met or not built yet is listed in signoff/pending, which CI prints: the push-pull's pull-down peak at fast_hot, the spike path's 5 ns delay budget, two figures at one crossing, the layout of the core and everything that depends on it, the model and the datasheet.
 
 ## Use
 
@@ -71,7 +83,7 @@ make setup test     # sets up, then the tests alone: pytest and the Icarus and n
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today. A whole CI run took 652 s on 8 cores.
+The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today. A whole CI run of commit 2f4bf49 on a clean clone took 1030 s on 8 cores.
 
 Python runs from a venv made on Debian's own interpreter with Debian's numpy, scipy, pytest and matplotlib, so that nothing depends on HOME.
 
