@@ -154,9 +154,6 @@ def write_config():
 
 # PLAN
 
-PARAM = re.compile(r"^\.param\s+(?P<name>\w+)\s*=\s*(?P<value>[^\s{}]+)\s*$", re.IGNORECASE)
-
-
 def deck_defaults(config, bench):
     """The plain .param values of a bench's deck, which a run takes for a key that its point leaves out."""
     decks = [entry.get("deck") for entry in config["bench"] if entry["name"] == bench]
@@ -166,7 +163,9 @@ def deck_defaults(config, bench):
         text = Path(decks[0]).read_text()
     except OSError as error:
         raise HarnessError(f"cannot read the deck of {bench}: {error}") from None
-    return {match["name"]: match["value"] for match in map(PARAM.match, text.splitlines()) if match}
+    # an expression in braces is no plain value, so a row leaving its key out fails
+    return {match["name"]: match["value"] for match in map(PARAM.match, text.splitlines())
+            if match and "{" not in match["value"]}
 
 
 def at_points(config, bench):

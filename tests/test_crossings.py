@@ -259,3 +259,15 @@ def test_at_points_key_without_a_default_fails(tmp_path, monkeypatch):
     ]}
     with pytest.raises(crossings.HarnessError):
         crossings.at_points(config, "dc")
+
+
+def test_at_points_expression_is_no_default(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "startup.sp").write_text("title\n.param ramp={2*tr}\n")
+    monkeypatch.chdir(tmp_path)
+    config = {"bench": [{"name": "startup", "deck": "benches/startup.sp"}], "spec": [
+        {"name": "peak", "figure": "startup.peak_v"},
+        {"name": "fast_peak", "figure": "startup.peak_v", "at": {"ramp": "1u"}},
+    ]}
+    with pytest.raises(crossings.HarnessError):
+        crossings.at_points(config, "startup")
