@@ -8,6 +8,7 @@ SIGNOFF ?= signoff
 all: netlist
 
 include mk/logic.mk
+include mk/layout.mk
 
 # SETUP
 # Python runs from a venv on Debian's own interpreter with Debian's numpy, scipy and pytest,
@@ -33,20 +34,20 @@ pytest:
 test: netlist generated pytest logic-test logic-spice
 
 # SIGN-OFF
-signoff: netlist
+signoff: netlist layout
 	$(SIGNOFF) run signoff/picorail.toml -j $$(nproc)
 
 # one bench at one corner while designing: make sim BENCH=loadstep CORNER=fast_hot
 BENCH ?= dc
 CORNER ?= tt
-sim: netlist
+sim: netlist layout
 	$(SIGNOFF) sim signoff/picorail.toml $(BENCH) --corner $(CORNER)
 
 # SPIKE STIMULUS
 # the spike block bench replays the sense line of the fast_hot load step; remake it after a change
 # that moves the load step
 .PHONY: spike-stimulus
-spike-stimulus: netlist
+spike-stimulus: netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(SIGNOFF) sim signoff/picorail.toml loadstep --corner fast_hot -j 1 --out build/stimulus
 	PYTHONPATH=$(CURDIR) $(PYTHON) benches/spike_stimulus.py \
 	  build/stimulus/spec/loadstep/fast_hot/loadstep.dat \
@@ -61,5 +62,5 @@ clean:
 # a fault of the harness itself stops the target.
 CROSSINGS_JOBS ?= 2
 .PHONY: crossings
-crossings: netlist
+crossings: netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) crossings/crossings.py --jobs $(CROSSINGS_JOBS)

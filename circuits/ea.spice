@@ -29,12 +29,4 @@ XM7 src_l mir vaux vaux sg13_hv_pmos w=84u l=2u ng=8
 XM8 src_r mir vaux vaux sg13_hv_pmos w=84u l=2u ng=8
 XM9 mir pcas src_l vaux sg13_hv_pmos w=160u l=1u ng=16
 XM10 out pcas src_r vaux sg13_hv_pmos w=160u l=1u ng=16
-
-* WIRE ESTIMATES
-Cw1 tail gnd 10f
-Cw2 fold_l gnd 10f
-Cw3 fold_r gnd 10f
-Cw4 mir gnd 10f
-Cw5 src_l gnd 5f
-Cw6 src_r gnd 5f
 .ends ea

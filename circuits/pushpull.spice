@@ -4,9 +4,9 @@
 * The diodes run at ten times the output devices' idle so that nb and bp recover within about 60 ns
 * after an edge pulls charge through R3 or R4, and a train of load edges cannot pump them.
 XMP0 ibn ibn vaux vaux sg13_hv_pmos w=10u l=2u ng=5  ; five units take the 0.25 uA sink
-XMP5 nb ibn vaux vaux sg13_hv_pmos w=40u l=2u ng=4   ; 20 units, 0.98 uA into the NMOS diode
+XMP5 nb ibn vaux vaux sg13_hv_pmos w=40u l=2u ng=20  ; 20 units, 0.98 uA into the NMOS diode
 XMN5 nb nb gnd gnd sg13_hv_nmos w=125u l=0.6u ng=10 ; 25 MT2 widths at nb = 0.51 V: MT2 runs 2.1 times denser at VDS 2.2 V, so it idles near 0.08 uA
-XMN6 bp nb gnd gnd sg13_hv_nmos w=50u l=0.6u ng=5    ; 10 MT2 widths at VDS 2.84 V, 0.92 uA into MP3, so the PMOS side follows the NMOS side
+XMN6 bp nb gnd gnd sg13_hv_nmos w=50u l=0.6u ng=4    ; 10 MT2 widths at VDS 2.84 V, 0.92 uA into MP3, so the PMOS side follows the NMOS side
 XMP3 bp bp vaux vaux sg13_hv_pmos w=200u l=0.45u ng=20 ; 13.3 MT1 widths, so MT1 idles near 0.08 uA
 
 * PMOS SIDE
@@ -27,17 +27,8 @@ XMT2 gate gn sn gnd sg13_hv_nmos w=5u l=0.6u  ; L = 0.6 um halves the DIBL of th
 * gives at most about 150 uA rather than an exponential current. Their own supply pins vdrv and gdrv
 * carry the output devices' current alone, so a block bench reads it at pins.
 XMPK0 ibk ibk vaux vaux sg13_hv_pmos w=1u l=0.45u     ; 2 uA reference diode
-XMPK sp ibk vdrv vaux sg13_hv_pmos w=75u l=0.45u ng=8 ; 150 uA limit, in triode while MT1 idles
+XMPK sp ibk vdrv vaux sg13_hv_pmos w=75u l=0.45u ng=75 ; 150 uA limit, in triode while MT1 idles; fingers of the reference's own width
 XMPK1 nk ibk vaux vaux sg13_hv_pmos w=1u l=0.45u      ; 2 uA copy into the NMOS diode
 XMNK0 nk nk gnd gnd sg13_hv_nmos w=1u l=0.45u         ; 2 uA diode
-XMNK sn nk gdrv gnd sg13_hv_nmos w=75u l=0.45u ng=8    ; 165 uA limit from the 2.2 uA copy, in triode while MT2 idles
-
-* WIRE ESTIMATES
-Cwgp gp gnd 3f  ; wire estimate
-Cwgn gn gnd 3f  ; wire estimate
-Cwbp bp gnd 2f  ; wire estimate
-Cwnb nb gnd 2f  ; wire estimate
-Cwsp sp gnd 3f  ; wire estimate
-Cwsn sn gnd 3f  ; wire estimate
-Cwnk nk gnd 2f  ; wire estimate
+XMNK sn nk gdrv gnd sg13_hv_nmos w=75u l=0.45u ng=75   ; 165 uA limit from the 2.2 uA copy, in triode while MT2 idles
 .ends pushpull

@@ -39,15 +39,4 @@ XMS x sref gnd gnd sg13_hv_nmos w=120u l=2u ng=12    ; 61 uA sink, 30 units
 XMC fast cgb x gnd sg13_hv_nmos w=60u l=1u ng=6      ; common gate, 61 uA, gm 0.72 mS at tt
 XMPL fast ibf vaux vaux sg13_hv_pmos w=24u l=1u ng=2 ; 44 uA, so only 17 uA flows in RL and fast rests near vaux - 0.9 V
 XRL vaux fast gnd rhigh w=0.5u l=16.9u b=0           ; 50 kohm sets the DC level, and with the 90 fF on fast a memory of about 4 ns
-
-* WIRE ESTIMATES
-Cwtail tail gnd 5f      ; wire estimate
-Cwmirror mirror gnd 3f  ; wire estimate
-Cwnbias nbias gnd 2f    ; wire estimate
-Cwref ref gnd 2f        ; wire estimate
-Cwx x gnd 10f           ; wire estimate
-Cwcgb cgb gnd 3f        ; wire estimate
-Cwsref sref gnd 2f      ; wire estimate
-Cwtap tap gnd 5f        ; wire estimate
-Cwfast fast gnd 5f      ; wire estimate
 .ends svsa

@@ -65,7 +65,7 @@ Second review
    * - layout loads on the push-pull gates cut the spike drive, and no run simulates the drawn core inside the whole regulator
      - high
      - loadstep with the extracted EA, SVSA and push-pull netlists in picorail.spice, held to the same droop, overshoot and recovery limits
-     - not built yet, pending with the layout
+     - every bench of picorail.toml simulates the extracted EA, SVSA and push-pull at every corner; loadstep gives 95.9, 83.7 and 125.5 mV of droop and 70.3, 54.7 and 119.0 mV of overshoot at tt, slow_cold and fast_hot (design notes, drawn core)
    * - the trim register is powered from vout, so a VIN dropout with VAUX up loses the code, and the flip-flops wake at any code
      - high
      - port rule: trim_rst_n is held low through every VOUT ramp and trim_load is pulsed after it is released
@@ -109,7 +109,7 @@ Review of the first circuit and of the plan for the drawn core
    * - gp and gn swing beyond the rails, where a junction would clip the drive
      - medium
      - gp and gn touch only gate poly, resistor poly and MIM plates
-     - loadstep rows gp_room and gn_low at 0.4 V beyond the rails; the junction check waits for the drawn core and is pending
+     - loadstep rows gp_room and gn_low at 0.4 V beyond the rails, on the extracted core; gate_nets reads the extracted push-pull netlist and counts every terminal on gp and gn that is not a MOS gate, a resistor end or a MIM plate (rows gp_junctions and gn_junctions, zero)
    * - the EA's output branch leaves saturation at the 20 mA gate at slow process and 110 °C
      - medium
      - wider loads and cascodes, the PMOS cascode bias moved up
@@ -121,11 +121,11 @@ Review of the first circuit and of the plan for the drawn core
    * - a device-current probe inside a drawn block voids once its extraction is simulated
      - high
      - the spike block bench reads its currents at block pins (the output devices have their own supply pins vdrv and gdrv), and in-loop figures read labelled nets only
-     - spike_block rows; every bench with the layout keys in waits for the drawn core and is pending
+     - spike_block rows, read at pins with the extracted SVSA and push-pull; loadstep reads the labelled nets gp and gn of the extracted push-pull; every bench runs with the layout keys in
    * - schematic corners and the drawn core did not fit one piece of work
      - medium
      - the corners are closed on the schematic first, and the core is drawn next
-     - the order of the work; the drawn core is pending
+     - the order of the work; the core is now drawn, and its DRC, LVS and one row each are held by signoff/ea.toml, svsa.toml and pushpull.toml
    * - a voltage-mode SVSA is linear in the first 5 ns and gives about 0.1 V where about 0.3 V is needed
      - high
      - the slope stage answers C dV/dt of the tap rather than the integrated sense voltage
@@ -133,7 +133,7 @@ Review of the first circuit and of the plan for the drawn core
    * - a circuit fault planted in a drawn block moves no figure
      - medium
      - the fault that must move a model figure goes in the divider
-     - not built yet, pending with the model
+     - the drawn EA's own fault is a layout slip, a drain via of the input pair left out (tests/faults/ea_pair_drain_via.patch), which signoff/ea.toml redraws and its LVS catches; the fault of fb and vref swapped is planted in picorail.spice, the level above the drawn blocks. The divider fault that must move a model figure waits for the model and is pending
    * - a mismatch row with no corners runs at tt, while the 10 Hz loop gain's margin is thinnest at fast_hot
      - medium
      - that row's samples run at fast_hot, the start-up peak's at tt

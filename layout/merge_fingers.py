@@ -1,0 +1,128 @@
+"""Merge the parallel fingers of Magic's extracted netlist into multi-finger devices.
+
+    python3 layout/merge_fingers.py build/extracted/ea.spice > build/layout/ea.spice
+
+Magic writes every finger as its own transistor, so a drawn block has about ten times the
+instances of its schematic and each whole-regulator run evaluates the kit's PSP model that
+much more often. Fingers of one model, gate, bulk, length and finger width between the same
+two nets become one device with w and the junction areas summed and ng the finger count, the
+form the schematic uses. The kit's mismatch scales with the total area, so the merged device
+draws the same spread. A dummy with all four terminals on one net carries nothing and is
+dropped. Every other line, the wiring capacitance among them, is kept as it is.
+"""
+
+import re
+import sys
+
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+SUMMED = ("w", "as", "ad", "ps", "pd")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"unreadable number {text!r}")
+    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def parse_device(line):
+    words = line.split()
+    nodes = [word for word in words[1:] if "=" not in word]
+    params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    if len(nodes) != 5 or nodes[4] not in MOS:
+        return None
+    for key in ("w", "l", "as", "ad", "ps", "pd"):
+        if key not in params:
+            raise NetlistError(f"{words[0]} has no {key}")
+    if params.get("ng", "1") not in ("1", "1.0") or params.get("m", "1") not in ("1", "1.0"):
+        raise NetlistError(f"{words[0]} is already merged")
+    drain, gate, source, bulk, model = nodes
+    return {"name": words[0], "drain": drain, "gate": gate, "source": source, "bulk": bulk,
+            "model": model, "params": params}
+
+
+def merge(lines):
+    """Merged lines, and the counts of transistors read, written and dropped as shorted."""
+    out = []
+    groups = {}
+    read = dropped = 0
+    for line in lines:
+        if not line.startswith(("X", "x")) or line.startswith("+"):
+            out.append(line)
+            continue
+        device = parse_device(line)
+        if device is None:
+            out.append(line)
+            continue
+        read += 1
+        if len({device["drain"], device["gate"], device["source"], device["bulk"]}) == 1:
+            dropped += 1
+            continue
+        params = device["params"]
+        others = tuple(sorted((key, text) for key, text in params.items()
+                              if key not in SUMMED + ("l",)))
+        key = (device["model"], device["gate"], device["bulk"],
+               frozenset((device["drain"], device["source"])),
+               value(params["l"]), value(params["w"]), others)
+        group = groups.get(key)
+        if group is None:
+            group = {"first": device, "count": 0, "sum": dict.fromkeys(SUMMED, 0.0)}
+            groups[key] = group
+            out.append(group)
+        swapped = device["drain"] != group["first"]["drain"]
+        for name in SUMMED:
+            source_name = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}.get(name, name) \
+                if swapped else name
+            group["sum"][source_name] += value(params[name])
+        group["count"] += 1
+    text = []
+    for item in out:
+        if isinstance(item, dict):
+            first = item["first"]
+            total = item["sum"]
+            extra = " ".join(f"{key}={text}" for key, text in sorted(first["params"].items())
+                             if key not in SUMMED + ("l",))
+            text.append(f"{first['name']} {first['drain']} {first['gate']} {first['source']} "
+                        f"{first['bulk']} {first['model']} w={total['w']:.6g} "
+                        f"l={value(first['params']['l']):.6g} ng={item['count']} "
+                        f"as={total['as']:.6g} ad={total['ad']:.6g} "
+                        f"ps={total['ps']:.6g} pd={total['pd']:.6g}" + (f" {extra}" if extra else ""))
+        else:
+            text.append(item)
+    return text, read, len(groups), dropped
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: merge_fingers.py EXTRACTED.spice", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[0]) as handle:
+            lines = handle.read().splitlines()
+        if any(line.startswith("+") for line in lines):
+            raise NetlistError("continuation lines are not expected in Magic's netlist")
+        if not any(line.lower().startswith(".subckt") for line in lines):
+            raise NetlistError("no subcircuit")
+        merged, read, written, dropped = merge(lines)
+    except (OSError, NetlistError) as error:
+        print(f"merge_fingers: {error}", file=sys.stderr)
+        return 1
+    if read == 0:
+        print(f"merge_fingers: no transistor in {argv[0]}", file=sys.stderr)
+        return 1
+    print(f"* {read} extracted fingers merged into {written} devices, {dropped} shorted dummies "
+          f"dropped, by layout/merge_fingers.py")
+    print("\n".join(merged))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

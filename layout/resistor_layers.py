@@ -1,0 +1,87 @@
+"""Add the resistor marker layers that Magic leaves out of an IHP GDS.
+
+    python3 layout/resistor_layers.py build/layout/svsa/svsa.gds
+
+Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without nSD (7/0), so the
+kit's extraction finds no resistor. Every placed resistor gets them over its poly, grown by
+0.18 um as Magic's own output rules would draw EXTBlock, painted in the top cell.
+"""
+
+import sys
+
+import klayout.db as db
+
+GATPOLY = (5, 0)
+EXTBLOCK = (111, 0)
+NSD = (7, 0)
+GROW_UM = 0.18
+# EXTB.b asks for 0.31 um between EXTBlock shapes, so the marks of neighbouring
+# segments of a folded resistor are joined into one
+JOIN_UM = 0.31
+
+
+def mark(path):
+    """Paint the markers in the top cell; returns the number of resistor cells found."""
+    layout = db.Layout()
+    layout.read(path)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: {len(tops)} top cells, expected one")
+    top = tops[0]
+    poly = layout.layer(*GATPOLY)
+    grow = int(round(GROW_UM / layout.dbu))
+    join = int(round(JOIN_UM / layout.dbu)) // 2 + 1
+
+    marks = {"rppd": db.Region(), "rhigh": db.Region()}
+    found = 0
+    for cell in layout.each_cell():
+        kind = next((name for name in marks if cell.name.startswith(name)), None)
+        if kind is None:
+            continue
+        found += 1
+        body = cell.bbox_per_layer(poly)
+        if body.empty():
+            raise ValueError(f"{path}: resistor cell {cell.name} has no poly")
+        box = db.Polygon(body.enlarged(grow, grow))
+        for path_trans in placements(layout, top, cell):
+            marks[kind].insert(box.transformed(path_trans))
+
+    extblock = (marks["rppd"] + marks["rhigh"]).sized(join).sized(-join)
+    nsd = marks["rhigh"].sized(join).sized(-join)
+    top.shapes(layout.layer(*EXTBLOCK)).insert(extblock)
+    top.shapes(layout.layer(*NSD)).insert(nsd)
+    layout.write(path)
+    return found
+
+
+def placements(layout, top, cell):
+    """Every transformation of cell into top, through any depth of hierarchy."""
+    if cell.cell_index() == top.cell_index():
+        return [db.ICplxTrans()]
+    result = []
+    for parent_index in cell.each_parent_cell():
+        parent = layout.cell(parent_index)
+        for outer in placements(layout, top, parent):
+            for instance in parent.each_inst():
+                if instance.cell_index != cell.cell_index():
+                    continue
+                for inner in instance.cell_inst.each_cplx_trans():
+                    result.append(outer * inner)
+    return result
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: resistor_layers.py GDS", file=sys.stderr)
+        return 2
+    try:
+        found = mark(argv[0])
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"resistor_layers: {error}", file=sys.stderr)
+        return 1
+    print(f"resistor_layers: {found} resistor cells marked in {argv[0]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,37 @@
+LAYOUT_DIR := build/layout
+LAYOUT_BLOCKS := ea svsa pushpull
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+# DRAWN CORE
+# Each script runs in its own folder, where Magic leaves the generated device cells, and
+# writes BLOCK.gds there. Magic exits 0 after a Tcl error, so the GDS itself is the proof.
+layout: $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds $(LAYOUT_DIR)/$(block).spice)
+
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/resistor_layers.py
+	@rm -rf $(LAYOUT_DIR)/$* && mkdir -p $(LAYOUT_DIR)/$*
+	cd $(LAYOUT_DIR)/$* && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
+	@test -s $(LAYOUT_DIR)/$*/$*.gds || { echo "layout: $< wrote no $*.gds (see $(LAYOUT_DIR)/$*/magic.log)" >&2; exit 1; }
+	$(LOGIC_PYTHON) layout/resistor_layers.py $(LAYOUT_DIR)/$*/$*.gds
+	cp $(LAYOUT_DIR)/$*/$*.gds $@
+
+# EXTRACTED NETLISTS
+# signoff extracts each block (after its LVS match), and the parallel fingers are merged so that
+# the whole regulator simulates as many transistors as its schematic holds
+$(LAYOUT_DIR)/%.spice: $(LAYOUT_DIR)/%.gds layout/merge_fingers.py circuits/%.spice signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $* > $(LAYOUT_DIR)/$*/extract.log 2>&1 \
+	  || { echo "layout: signoff extract failed for $* (see $(LAYOUT_DIR)/$*/extract.log)" >&2; exit 1; }
+	$(LOGIC_PYTHON) layout/merge_fingers.py build/extracted/$*.spice > $@.tmp
+	mv $@.tmp $@
+
+# OWN RULES
+# LU.b and the wide-metal spacing rules, measured on the drawn blocks as they are now
+.PHONY: layout-rules layout-plots
+layout-rules: layout
+	$(LOGIC_PYTHON) layout/rules.py $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds)
+
+# PLOTS
+# the small pictures of the drawn blocks in doc/
+layout-plots: layout
+	$(foreach block,$(LAYOUT_BLOCKS),$(LOGIC_PYTHON) layout/plot.py $(LAYOUT_DIR)/$(block).gds doc/layout_$(block).png &&) true

@@ -26,49 +26,63 @@ The SVSA has two stages on the sense line. Its level stage compares vsense with 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, as printed by `signoff run signoff/picorail.toml` in a whole CI run (`bash .ci/run` on a clean clone of commit 2f4bf49, 2026-12-24, 1030 s on 8 cores, SIGNOFF OPEN). The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner; the mismatch rows are at the corner named. No layout is drawn yet, so no figure is from an extracted netlist.
+Every figure below is from `signoff run signoff/picorail.toml` in a whole CI run (`bash .ci/run` on a clean clone of commit @COMMIT@, 2026-12-24, @WALL@ s on 8 cores, SIGNOFF OPEN), with the EA, the SVSA and the push-pull stage simulated from their extracted layouts at every corner and the other blocks from their schematics with junction areas and estimated wire loads. Where a figure moved by 1% or more from the schematic, the schematic's figure from the CI run of commit 2f4bf49 follows in parentheses. The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner, and the mismatch rows are at the corner named. A different netlist draws different mismatch, so those rows move by chance as well.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | VOUT at reset code, 0.1 mA / 20 mA | 1.164 to 1.236 V (tt 1.188 to 1.212 V) | 1.2001 / 1.2000 V | 1.1999 / 1.1999 V | 1.2002 / 1.2001 V |
-| droop, 0.1 to 20 mA in 100 ns | ≤ 150 mV | 89.2 mV | 77.3 mV | 118.3 mV |
-| overshoot, 20 to 0.1 mA | ≤ 150 mV | 69.0 mV | 54.0 mV | 120.2 mV |
-| droop / overshoot, 8 mismatch samples | ≤ 150 mV (own rows) | 90.0 / 72.8 mV | | |
-| droop / overshoot, ten edges at 1 MHz | ≤ 150 mV (own rows) | 89.2 / 63.2 mV | 77.3 / 47.6 mV | 118.3 / 130.6 mV |
-| recovery to 10 mV, rising edge | ≤ 1000 ns | 328 ns | 303 ns | 368 ns |
-| recovery to 10 mV, falling edge | ≤ 1000 ns | 139 ns | 128 ns | 204 ns |
-| recovery, falling edge, VAUX 3.6 V | ≤ 1000 ns (own row) | | 186 ns | |
-| phase margin, 0.1 mA / 20 mA | ≥ 45° | 75.2° / 95.7° | 77.1° / 98.5° | 73.2° / 92.3° |
-| loop gain at 10 Hz, worst load | ≥ 60 dB (own row) | 70.7 dB | 69.7 dB | 72.1 dB |
-| loop gain at 10 Hz, 20 mA, 20 mismatch samples | ≥ 60 dB (own row) | | | 71.1 dB |
-| output noise, 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms (stretch 40) | 33.6 µVrms | 30.5 µVrms | 39.1 µVrms |
+| droop, 0.1 to 20 mA in 100 ns | ≤ 150 mV | 95.9 mV (89.2) | 83.7 mV (77.3) | 125.5 mV (118.3) |
+| overshoot, 20 to 0.1 mA | ≤ 150 mV | 70.3 mV (69.0) | 54.7 mV (54.0) | 119.0 mV (120.2) |
+| droop / overshoot, 8 mismatch samples | ≤ 150 mV (own rows) | 96.4 / 74.2 mV (90.0 / 72.8) | | |
+| droop / overshoot, ten edges at 1 MHz | ≤ 150 mV (own rows) | 95.9 / 64.0 mV (89.2 / 63.2) | 83.7 / 47.8 mV (77.3 / 47.6) | 125.5 / 124.3 mV (118.3 / 130.6) |
+| recovery to 10 mV, rising edge | ≤ 1000 ns | 333 ns (328) | 307 ns (303) | 373 ns (368) |
+| recovery to 10 mV, falling edge | ≤ 1000 ns | 137 ns (139) | 151 ns (128) | 198 ns (204) |
+| recovery, falling edge, VAUX 3.6 V | ≤ 1000 ns (own row) | | 128 ns (186) | |
+| phase margin, 0.1 mA / 20 mA | ≥ 45° | 74.7° / 95.2° | 76.5° / 97.8° | 72.9° / 91.9° |
+| loop gain at 10 Hz, worst load | ≥ 60 dB (own row) | 70.4 dB | 69.4 dB | 71.9 dB |
+| loop gain at 10 Hz, 20 mA, 20 mismatch samples | ≥ 60 dB (own row) | | | 70.7 dB (71.1) |
+| output noise, 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms (stretch 40) | 33.5 µVrms | 30.4 µVrms | 39.0 µVrms |
 | PSR at 1 kHz, 1.45 V, 20 mA | ≥ 40 dB | 81.3 dB | 82.7 dB | 75.1 dB |
 | PSR at 100 kHz, 1.45 V, 20 mA | stretch ≥ 25 dB | 41.5 dB | 42.9 dB | 38.6 dB |
-| quiescent current, both rails, 0.1 mA | ≤ 250 µA | 182.2 µA | not required | not required |
-| error after trim | ≤ 0.5% | 0.139% | 0.166% | 0.135% |
-| error before trim, reported only | none | 0.316% | 0.302% | 0.312% |
+| quiescent current, both rails, 0.1 mA | ≤ 250 µA | 182.3 µA | not required | not required |
+| error after trim | ≤ 0.5% | 0.176% (0.139) | 0.189% (0.166) | 0.177% (0.135) |
+| error before trim, reported only | none | 0.243% (0.316) | 0.275% (0.302) | 0.284% (0.312) |
 | start-up peak, 10 µs ramps, VIN first / VAUX first | ≤ 1.32 V | 1.201 / 1.204 V | 1.201 / 1.204 V | 1.201 / 1.204 V |
-| start-up peak, 1 µs ramps, VIN first / VAUX first | ≤ 1.32 V (own row) | 1.208 / 1.223 V | 1.204 / 1.217 V | 1.202 / 1.231 V |
-| start-up peak, VIN first, 20 mA load, 1 µs / 10 µs ramps | ≤ 1.32 V (own row) | 1.207 / 1.201 V | 1.203 / 1.201 V | 1.201 / 1.201 V |
+| start-up peak, 1 µs ramps, VIN first / VAUX first | ≤ 1.32 V (own row) | 1.209 / 1.221 V | 1.206 / 1.214 V | 1.202 / 1.230 V |
+| start-up peak, VIN first, 20 mA load, 1 µs / 10 µs ramps | ≤ 1.32 V (own row) | 1.208 / 1.201 V | 1.206 / 1.201 V | 1.201 / 1.201 V |
 | start-up peak, VAUX first, register at code 31 | ≤ 1.32 V (own row) | | | 1.253 V |
-| start-up peak, VAUX first, 12 mismatch samples | ≤ 1.32 V (own row) | 1.206 V | | |
+| start-up peak, VAUX first, 12 mismatch samples | ≤ 1.32 V (own row) | 1.209 V (1.206) | | |
 | start-up settling, 20 to 40 µs after the later ramp | ≤ 1% | 0% | 0% | 0% |
 | VOUT 40 µs after the later ramp, every ramp and load | 1.164 to 1.236 V (own rows) | 1.200 V | 1.200 V | 1.200 V |
 | pass VGS and VGD peak in start-up | ≤ 3.3 V (own rows) | 0.87 V | 0.97 V | 0.74 V |
-| VOUT after a VIN dropout and reload | ≤ 0.05% (own row) | 0.005% | 0.007% | 0.003% |
+| VOUT after a VIN dropout and reload | ≤ 0.05% (own row) | 0.006% (0.005) | 0.008% (0.007) | 0.004% (0.003) |
 | trim span, code 0 / code 31 against code 16 | ±4% | −4.03 / +4.09% | −4.03 / +4.09% | −4.02 / +4.08% |
 | trim step, smallest / largest | 0.2 to 0.3% (own rows) | 0.242 / 0.282% | 0.242 / 0.283% | 0.242 / 0.281% |
 | highest pass gate from the EA, loop open | ≥ 2.55 V (own row) | 2.64 V | 2.63 V | 2.62 V |
 | EA output headroom at the 20 mA gate | ≥ 0.1 V (own rows) | 0.436 V | 0.299 V (0.210 V at 110 °C) | 0.521 V |
-| push-pull idle current, PMOS / NMOS side | ≤ 0.15 µA (own rows) | 0.076 / 0.081 µA | 0.066 / 0.088 µA | 0.081 / 0.073 µA |
-| push-pull idle, 20 mismatch samples, PMOS / NMOS | ≤ 0.15 µA (own rows) | 0.088 / 0.095 µA | | |
-| push-pull peak current, lifting / pulling the gate | ≥ 60 µA (own rows) | 156 / 72.4 µA | 144 / 81.0 µA | 88.1 / **35.7 µA, unmet** |
-| gate's first 20 mV rise after the load edge starts | stretch ≤ 5 ns | **8.9 ns, unmet** | **8.7 ns, unmet** | **9.9 ns, unmet** |
+| push-pull idle current, PMOS / NMOS side | ≤ 0.15 µA (own rows) | 0.078 / 0.085 µA (0.076 / 0.081) | 0.068 / 0.092 µA (0.066 / 0.088) | 0.082 / 0.075 µA (0.081 / 0.073) |
+| push-pull idle, 20 mismatch samples, PMOS / NMOS | ≤ 0.15 µA (own rows) | 0.086 / 0.107 µA (0.088 / 0.095) | | |
+| push-pull peak current, lifting / pulling the gate | ≥ 60 µA (own rows) | 142 / 85.3 µA (156 / 72.4) | 139 / 114 µA (144 / 81.0) | 72.9 / **39.5 µA, unmet** (88.1 / 35.7) |
+| gate's first 20 mV rise after the load edge starts | stretch ≤ 5 ns | **9.5 ns, unmet** (8.9) | **9.3 ns, unmet** (8.7) | **10.5 ns, unmet** (9.9) |
+| SVSA gain at 10 MHz | ≥ 8 (own row) | 10.20 (11.45) | 11.52 (12.83) | 8.79 (10.08) |
+| own rules on the drawn core: LU.b, wide-metal spacing, junctions on gp and gn | 0 (own rows) | 0 | | |
 | model against transistors, noise | ≤ 2 dB | not built | not built | not built |
 
-The rest of the spike path's rows (SVSA gain, transconductance, gp and gn swing beyond the rails) are in doc/spike_path.md. `make crossings` ran each block's shortest bench at the four crossings of process, temperature and rails that no corner holds; doc/crossings.md records every figure and the command that made it. The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate. Both planted faults are caught.
+The rest of the spike path's rows (SVSA gain, transconductance, gp and gn swing beyond the rails) are in doc/spike_path.md. `make crossings` ran, on the schematic before the core was drawn, each block's shortest bench at the four crossings of process, temperature and rails that no corner holds; doc/crossings.md records every figure and the command that made it. The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate. The three planted faults are caught.
 
-What is not met or not built yet is listed in signoff/pending, which CI prints: the push-pull's pull-down peak at fast_hot, the spike path's 5 ns delay budget, two figures at one crossing, the layout of the core and everything that depends on it, the model and the datasheet.
+What is not met or not built yet is listed in signoff/pending, which CI prints: the push-pull's pull-down peak at fast_hot, the spike path's 5 ns delay budget, two figures at one crossing (run on the schematic only), the model, the circuit fault that must move one of its figures, and the datasheet.
+
+## Drawn core
+
+The EA, the SVSA and the push-pull stage are drawn by short Magic scripts in layout/ from the kit's device generators (`make layout`), with a common-centroid EA input pair, interdigitated mirrors and cascodes with end dummies, a common-centroid SVSA pair and push-pull mirrors built from one unit size. Each block has its own configuration (signoff/ea.toml, svsa.toml, pushpull.toml), which holds its DRC (the kit's KLayout deck, zero errors), its LVS against the schematic (Magic and netgen, matched) and one row on its block bench, and every configuration passes. The whole regulator simulates Magic's extraction with all its wiring capacitance, after layout/merge_fingers.py has joined each device's fingers back into one multi-finger transistor, which halves the simulation time and moved the tt load step by 0.4 mV. layout/rules.py measures LU.b and the wide-metal spacing rules on the three blocks, and picorail.gate_nets counts the junctions on gp and gn in the extracted push-pull. A planted layout slip (a drain via of the EA's input pair left out) is caught by the EA's LVS.
+
+| Block | Size | Picture |
+|---|---|---|
+| EA | 58.7 × 65.2 µm | doc/layout_ea.png |
+| SVSA | 128.8 × 149.0 µm | doc/layout_svsa.png |
+| push-pull | 95.0 × 124.9 µm | doc/layout_pushpull.png |
+
+The pictures are made by `make layout-plots`. What moved between schematic and extraction, and why, is in doc/design_notes.md (drawn core).
 
 ## Use
 
@@ -79,11 +93,11 @@ bash .ci/run        # sets up, builds, tests, and runs signoff on every configur
 make setup test     # sets up, then the tests alone: pytest and the Icarus and ngspice benches of the trim register
 ```
 
-`make sim BENCH=loadstep CORNER=fast_hot` runs one bench at one corner while designing. `make crossings` runs each block's shortest bench and the whole-regulator benches at the crossings of the specification's ranges and writes doc/crossings.md (about 10 minutes on 6 jobs, outside CI). `make spike-stimulus` remakes the spike block bench's sense waveform from a fast_hot load step.
+`make layout` draws the three core blocks and writes their merged extractions into build/layout, which every bench of the whole regulator needs. `make sim BENCH=loadstep CORNER=fast_hot` runs one bench at one corner while designing. `make crossings` runs each block's shortest bench and the whole-regulator benches at the crossings of the specification's ranges and writes doc/crossings.md (about 10 minutes on 6 jobs, outside CI). `make spike-stimulus` remakes the spike block bench's sense waveform from a fast_hot load step.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today. A whole CI run of commit 2f4bf49 on a clean clone took 1030 s on 8 cores.
+The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today. A whole CI run of commit @COMMIT@ on a clean clone took @WALL@ s on 8 cores.
 
 Python runs from a venv made on Debian's own interpreter with Debian's numpy, scipy, pytest and matplotlib, so that nothing depends on HOME.
 
@@ -113,7 +127,8 @@ The trim register is supplied from vout, so it loses its code whenever VOUT coll
 | benches/ | ngspice decks and the register's Icarus benches |
 | picorail/ | the trim procedure, the trim bench and the measurement code |
 | flow/ | OpenROAD configuration and scripts for trim_reg |
-| signoff/ | picorail.toml, the copies of the locked limits, pending |
+| layout/ | one Magic script per drawn block, the resistor-layer and finger-merge steps, the rule script and the picture script |
+| signoff/ | picorail.toml, one configuration per drawn block, the copies of the locked limits, pending |
 | crossings/ | the crossings harness, which writes its configuration into build/crossings |
 | tests/ | pytest cases, tests/cases/ (own inputs), tests/faults/ (deliberate-bug patches) |
-| doc/ | design notes, the review table, the spike path and the crossings record |
+| doc/ | design notes, the review table, the spike path, the crossings record and the pictures of the drawn blocks |

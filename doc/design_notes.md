@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the regulator was brought up, its cause and the fix that stands now. Figures are from the schematic, with junction areas and wire estimates, run by `signoff sim signoff/picorail.toml BENCH --corner CORNER` or by the same decks run alone in ngspice at the corner named.
+Each entry is a failure met while the regulator was brought up, its cause and the fix that stands now. Figures before the drawn core are from the schematic, with junction areas and wire estimates, run by `signoff sim signoff/picorail.toml BENCH --corner CORNER` or by the same decks run alone in ngspice at the corner named.
 
 ## Bias
 
@@ -124,3 +124,41 @@ The crossings are run by `make crossings` and recorded in the crossings record (
 - **spike_peak_down** is 35.5 µA at fast process, 110 °C, VIN 1.45 V and VAUX 3.0 V, as at fast_hot. It is listed.
 - **ea_gate_high is 2.375 V at fast process, 110 °C, VIN 1.45 V and VAUX 3.0 V**, against the row's 2.55 V. With the loop open VOUT rises to VIN, so the clamp's dropout sense holds the gate about 0.9 V above VIN, and the figure reads the clamp rather than the EA's swing. In regulation the gate needs 2.135 V there at 20 mA, and the EA's own headroom (ea_headroom, from pins) is met at every corner and crossing. The row is listed until the EA block bench reads the EA's swing with the clamp's dropout sense held off.
 - **The load-train overshoot grew edge by edge in the first circuit** (124.7 mV after the first falling edge to 164.6 mV after the tenth at fast_hot). The stiffer push-pull bias (spike path) mends it: 130.6 mV at fast_hot, worst at the first edge, and 89.2 and 77.3 mV of droop and 63.2 and 47.6 mV of overshoot at tt and slow_cold.
+
+## Drawn core
+
+The EA, the SVSA and the push-pull stage are drawn by layout/ea.tcl, svsa.tcl and pushpull.tcl from the kit's Magic generators (`make layout`). Each block has its own configuration (signoff/ea.toml, svsa.toml, pushpull.toml) with DRC, LVS, extraction and one row on its block bench, and picorail.toml simulates the three extractions in every bench of the whole regulator. The wire-estimate capacitors left the three schematics with the layout, since LVS refuses ideal elements and the extraction carries the wiring.
+
+| Block | Size (µm) | Matching |
+|---|---|---|
+| EA | 58.7 × 65.2 | input pair ABBA in halves of five fingers in its own well tied to tail; loads, cascodes and sinks interdigitated (ABBAABBA, ABBA, ABBAAB); a one-finger dummy at each row end |
+| SVSA | 128.8 × 149.0 | pair common-centroid in 10 µm fingers; tail mirror as ten units of the diode, five each side; load mirror side by side; MIMs above 30 µm split into four parallel units |
+| push-pull | 95.0 × 124.9 | every mirror from one unit size (2/2, 12.5/0.6, 1/0.45 µm) with end dummies; the 75:1 limits split 37 + 38 around their references; R3 and R4 as twenty 19.75 µm segments |
+
+gp and gn touch only the output devices' gates, the MIM top plates and the resistor ends (gate_nets reads the extracted netlist; rows gp_junctions and gn_junctions).
+
+- **LVS found no resistor.** Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without nSD (7/0), and the kit's DRC does not miss them, so only LVS showed it. layout/resistor_layers.py adds both over each placed resistor's poly, grown by 0.18 µm, after Magic writes the GDS.
+- **EXTB.b between resistor segments.** The first marks, one per segment at a 1 µm pitch, stood 0.14 µm apart against 0.31 µm. Marks closer than that are now joined into one shape.
+- **Folded resistor extracted wrongly.** The generator's own snake rppd extracted with both ends on one node and w = 3.27 µm. The long resistors are straight segments joined head to head in Metal1, which LVS merges in series. XRF's nine extra heads add about 1.3 kΩ (0.5%).
+- **Finger width from Tcl.** Called from a script, the MOS generator takes w as the width of one finger; it divides by nf only on SPICE import. The scripts pass the finger width.
+- **A GDS without devices.** Magic read stale device cells from a folder that held an older run and wrote them empty. The make rule empties each block's folder first.
+- **Wide-metal and area rules.** A Metal1 rail touching a guard ring made the ring part of a wide line, and long gate contacts of the SVSA's 2 and 3 µm devices stood 0.185 µm from it (M1.e); the rails moved 0.4 µm off the rings. Short gate contacts of the 0.6 µm pair and bare via stacks on 0.16 µm resistor heads were under the minimum Metal1 to Metal3 areas; their pads were enlarged. A via on the EA's tail bus stood beyond its strap (V1.c1), and the push-pull's MIM landing pads came 0.20 µm from a Metal4 track (M4.b).
+- **SVSA gain after extraction.** The first extraction gave 10.00 at tt against 11.41 on the schematic. The pair units had their drains on the outer columns, so each side carried six drain columns, and wide Metal3 tracks added coupling on mirror and out. With the drains on each unit's shared middle column and 0.6 µm tracks it gave 10.78.
+- **Peak limit fingers.** XMPK and XMNK are drawn as 75 fingers of the references' own 1 µm width, where the schematic had 8 fingers of 9.4 µm. The narrow fingers mirror the reference more closely, and the pull-down peak at slow_cold rose from 81 to 113 µA in spike_block. The schematic now carries the drawn fingering (ng = 75, and ng = 20 and 4 for XMP5 and XMN6).
+- **Extracted runs 2.6 times slower.** Magic writes every finger as a transistor, 383 in the three blocks against 38 in their schematics, and the kit's PSP evaluation dominated: a trim deck took 57.5 s against 22.5 s on the schematic, for the same 2,900 time points, which would have doubled CI. layout/merge_fingers.py merges fingers of one device (same nets, model, length and finger width) into one with summed width and junction areas and ng the finger count, and drops dummies with every terminal on one net; all wiring capacitance stays. The same deck then took 26 s, and the tt load step moved by 0.4 mV of droop against the unmerged extraction (95.9 against 95.5 mV). The block configurations sign off on Magic's own netlist, so each block's row is also judged unmerged.
+
+### Extracted core against the schematic
+
+`signoff run signoff/picorail.toml -j 8` with the three layout keys in (before the CI run that the README quotes) gave every row as on the schematic within 1% but those below. The schematic figures are from the CI run of commit 2f4bf49.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| droop, schematic / extracted (mV) | 89.2 / 95.9 | 77.3 / 83.7 | 118.3 / 125.5 |
+| overshoot (mV) | 69.0 / 70.3 | 54.0 / 54.7 | 120.2 / 119.0 |
+| gate_lift (ns) | 8.9 / 9.5 | 8.7 / 9.3 | 9.9 / 10.5 |
+| SVSA gain at 10 MHz | 11.45 / 10.20 | 12.83 / 11.52 | 10.08 / 8.79 |
+| push-pull peak up / down (µA) | 156 / 72.4 → 142 / 85.3 | 144 / 81.0 → 139 / 113.6 | 88.1 / 35.7 → 72.9 / 39.5 |
+| recovery after the falling edge (ns) | 139 / 137 | 128 / 151 | 204 / 198 |
+
+- **Droop up by 6 to 7 mV.** In the fast_hot load step gp falls 90 mV by 4 ns and 456 mV by 8 ns on the extracted core, against 113 and 537 mV on the schematic, and the gate's first rise comes 0.6 ns later. The slope stage drives gp through C1F from fast, and fast now carries 53 fF of wiring (43 fF in the SVSA, 10 fF in the push-pull) where the schematic had a 5 fF estimate, so part of the stage's swing is lost before C1F. The droop still keeps 24 mV from its limit at fast_hot, so nothing was resized. The SVSA gain fell for the same reason on mirror and out.
+- **Pull-down peak up, pull-up peak at fast_hot down.** The first comes from the peak-limit fingering above. The second follows the lower SVSA swing. The pull-down peak at fast_hot stays listed.
