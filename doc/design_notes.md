@@ -149,7 +149,7 @@ gp and gn touch only the output devices' gates, the MIM top plates and the resis
 
 ### Extracted core against the schematic
 
-`signoff run signoff/picorail.toml -j 8` with the three layout keys in (before the CI run that the README quotes) gave every row as on the schematic within 1% but those below. The schematic figures are from the CI run of commit 2f4bf49.
+`signoff run signoff/picorail.toml -j 8` with the three layout keys in (the same figures as the CI run of commit 18e97e8, 1715 s on 8 cores) gave every row as on the schematic within 1% but those below. The schematic figures are from the CI run of commit 2f4bf49.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -48,9 +48,9 @@ Each side is a high-pass network (C1 or C2, 0.2 pF, into R3 or R4, 200 kΩ, 40 n
 
 | Device | Size | Reason |
 |---|---|---|
-| MP0, MP5 | 5 × 2/2 µm, 4 × 10/2 µm | 0.25 µA sink and 0.98 µA into the NMOS diode |
+| MP0, MP5 | 5 × 2/2 µm, 20 × 2/2 µm | 0.25 µA sink and 0.98 µA into the NMOS diode |
 | MN5 | 10 × 12.5/0.6 µm | 25 MT2 widths, nb = 0.51 V |
-| MN6 | 5 × 10/0.6 µm | 10 MT2 widths, 0.92 µA into MP3 |
+| MN6 | 4 × 12.5/0.6 µm | 10 MT2 widths, 0.92 µA into MP3 |
 | MP3 | 20 × 10/0.45 µm | 13.3 MT1 widths |
 | MT1 | 2 × 7.5/0.45 µm | PMOS output, lifts the gate, idles at 0.076 µA |
 | MT2 | 5/0.6 µm | NMOS output, idles at 0.081 µA |
@@ -58,13 +58,13 @@ Each side is a high-pass network (C1 or C2, 0.2 pF, into R3 or R4, 200 kΩ, 40 n
 | C1F | cmim 15 × 15 µm | 0.34 pF from the slope stage |
 | R3, R4 | rppd 0.5 × 395 µm | 200 kΩ |
 | CBP, CBN | cmim 26 × 26 µm | 1 pF bias bypass |
-| MPK0, MPK, MPK1, MNK0, MNK | 1/0.45 µm, 8 × 9.4/0.45 µm | 2 µA references and their 75:1 peak-limit mirrors |
+| MPK0, MPK, MPK1, MNK0, MNK | 1/0.45 µm, 75 × 1/0.45 µm | 2 µA references and their 75:1 peak-limit mirrors |
 
 The idle current is set well below the 0.15 µA that the spike path's small-signal transconductance allows in the loop, and the transconductance stays near half its 0.09 mS budget at every corner.
 
 ## Results
 
-Figures from benches/spike_block.sp, run by `signoff sim signoff/picorail.toml spike_block --corner CORNER` on the schematic. The pass gate is held at 2.2 V through 100 Ω with 12 pF. The sense line replays VOUT of the whole regulator's load step at fast_hot (benches/spike_stimulus.inc, written by benches/spike_stimulus.py with `make spike-stimulus`): the rising load edge from 4 µs and the falling edge from 14 µs. Currents are read at block pins, and idle currents are averaged from 33 to 34 µs.
+Figures from benches/spike_block.sp, run by `signoff sim signoff/picorail.toml spike_block --corner CORNER` on the schematic before the block was drawn. The README gives the same rows on the extracted SVSA and push-pull. The pass gate is held at 2.2 V through 100 Ω with 12 pF. The sense line replays VOUT of the whole regulator's load step at fast_hot (benches/spike_stimulus.inc, written by benches/spike_stimulus.py with `make spike-stimulus`): the rising load edge from 4 µs and the falling edge from 14 µs. Currents are read at block pins, and idle currents are averaged from 33 to 34 µs.
 
 | Figure | Aim | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -84,9 +84,9 @@ Twenty mismatch samples at tt (`signoff sim signoff/picorail.toml spike_block --
 
 The pull-down peak misses its 60 µA at fast_hot, where the falling edge's sense waveform is slow and the subthreshold NMOS is weakest. The overshoot it was budgeted for is met with margin (120.3 mV at fast_hot on one step, 130.6 mV under the train), and a second coupling from the slope stage onto gn made the overshoot worse (design notes, droop at fast_hot).
 
-## Notes for the layout
+## Layout
 
-- gp swings up to 0.19 V above vaux and gn down to 0.30 V below ground at fast_hot (loadstep rows gp_room and gn_low). Neither net has a junction, and the layout must keep it so (gate, MIM plate and poly only).
+- gp swings up to 0.19 V above vaux and gn down to 0.30 V below ground at fast_hot (loadstep rows gp_room and gn_low). Neither net has a junction in the drawn block, where each touches only a gate, MIM top plates and a resistor end (rows gp_junctions and gn_junctions).
 - fast swings down to near x and out near the tail, both within the rails, so they may carry drains.
 - The output devices' currents are read at vdrv and gdrv, which the top level ties to vaux and gnd, so the block bench needs no device probes.
-- Every internal net carries a Cw capacitor of 2 to 10 fF as a wire estimate, to be removed once the block is drawn.
+- The wire-estimate capacitors left the schematic when the block was drawn. fast now carries 53 fF of wiring against the 5 fF estimate, which costs the SVSA about 11% of its gain and the load step 6 to 7 mV of droop (design notes, drawn core).
