@@ -19,6 +19,7 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 SUMMED = ("w", "as", "ad", "ps", "pd")
+TURNED = {"w": "w", "as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 
 
 class NetlistError(Exception):
@@ -55,7 +56,7 @@ def merge(lines):
     groups = {}
     read = dropped = 0
     for line in lines:
-        if not line.startswith(("X", "x")) or line.startswith("+"):
+        if not line.startswith(("X", "x")):
             out.append(line)
             continue
         device = parse_device(line)
@@ -77,11 +78,10 @@ def merge(lines):
             group = {"first": device, "count": 0, "sum": dict.fromkeys(SUMMED, 0.0)}
             groups[key] = group
             out.append(group)
-        swapped = device["drain"] != group["first"]["drain"]
+        # a finger turned round adds its source area to the merged device's drain
+        turned = device["drain"] != group["first"]["drain"]
         for name in SUMMED:
-            source_name = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}.get(name, name) \
-                if swapped else name
-            group["sum"][source_name] += value(params[name])
+            group["sum"][TURNED[name] if turned else name] += value(params[name])
         group["count"] += 1
     text = []
     for item in out:

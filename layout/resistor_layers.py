@@ -35,16 +35,20 @@ def mark(path):
     marks = {"rppd": db.Region(), "rhigh": db.Region()}
     found = 0
     for cell in layout.each_cell():
+        if cell.name.startswith(tuple(marks)):
+            found += 1
+            if cell.bbox_per_layer(poly).empty():
+                raise ValueError(f"{path}: resistor cell {cell.name} has no poly")
+
+    # every placement of a resistor cell, array members and nested cells included
+    placement = top.begin_instances_rec()
+    while not placement.at_end():
+        cell = placement.inst_cell()
         kind = next((name for name in marks if cell.name.startswith(name)), None)
-        if kind is None:
-            continue
-        found += 1
-        body = cell.bbox_per_layer(poly)
-        if body.empty():
-            raise ValueError(f"{path}: resistor cell {cell.name} has no poly")
-        box = db.Polygon(body.enlarged(grow, grow))
-        for path_trans in placements(layout, top, cell):
-            marks[kind].insert(box.transformed(path_trans))
+        if kind is not None:
+            box = db.Polygon(cell.bbox_per_layer(poly).enlarged(grow, grow))
+            marks[kind].insert(box.transformed(placement.trans() * placement.inst_trans()))
+        placement.next()
 
     extblock = (marks["rppd"] + marks["rhigh"]).sized(join).sized(-join)
     nsd = marks["rhigh"].sized(join).sized(-join)
@@ -52,22 +56,6 @@ def mark(path):
     top.shapes(layout.layer(*NSD)).insert(nsd)
     layout.write(path)
     return found
-
-
-def placements(layout, top, cell):
-    """Every transformation of cell into top, through any depth of hierarchy."""
-    if cell.cell_index() == top.cell_index():
-        return [db.ICplxTrans()]
-    result = []
-    for parent_index in cell.each_parent_cell():
-        parent = layout.cell(parent_index)
-        for outer in placements(layout, top, parent):
-            for instance in parent.each_inst():
-                if instance.cell_index != cell.cell_index():
-                    continue
-                for inner in instance.cell_inst.each_cplx_trans():
-                    result.append(outer * inner)
-    return result
 
 
 def main(argv):
