@@ -9,6 +9,8 @@ all: netlist
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/datasheet.mk
+include mk/records.mk
 
 # SETUP
 # Python runs from a venv on Debian's own interpreter with Debian's numpy, scipy and pytest,

@@ -50,7 +50,7 @@ XDUT vin vaux 0 vout vsense vref ibias trim_code4 trim_code3 trim_code2 trim_cod
 + trim_load trim_rst_n picorail
 
 .control
-save v(vout) v(vin) v(xdut.gate)
+save v(vout) v(vin) v(vaux) v(xdut.gate)
 let ramp_end = 2 * ramp + 10u
 let settle_from = ramp_end + 20u
 let settle_to = ramp_end + 40u
@@ -59,6 +59,7 @@ set settle_from = $&settle_from
 set settle_to = $&settle_to
 set run_end = $&run_end
 tran 10n $run_end
+wrdata startup.dat v(vout) v(vin) v(vaux)
 meas tran peak_v max v(vout)
 meas tran final_v find v(vout) at=$settle_to
 meas tran late_max max v(vout) from=$settle_from to=$settle_to

@@ -426,6 +426,10 @@ def report(config, runs, outcomes, seconds, jobs):
 
     lines += ["## Results", ""]
     netlist_text = " and ".join(netlists) if netlists else "no netlist"
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if drawn:
+        netlist_text += (f" (signoff's own label, since the blocks outside the core are schematics; "
+                         f"{', '.join(drawn)} ran from their extracted layouts)")
     lines.append(f"{len(runs)} runs gave {judged} row verdicts, all on the {netlist_text}. "
                  f"{len(misses)} of them were misses or figures not measured, and {runs_text(len(failed))} failed.")
     lines.append("")

@@ -133,7 +133,7 @@ Review of the first circuit and of the plan for the drawn core
    * - a circuit fault planted in a drawn block moves no figure
      - medium
      - the fault that must move a model figure goes in the divider
-     - the drawn EA's own fault is a layout slip, a drain via of the input pair left out (tests/faults/ea_pair_drain_via.patch), which signoff/ea.toml redraws and its LVS catches; the fault of fb and vref swapped is planted in picorail.spice, the level above the drawn blocks. The divider fault that must move a model figure waits for the model and is pending
+     - the drawn EA's own fault is a layout slip, a drain via of the input pair left out (tests/faults/ea_pair_drain_via.patch), which signoff/ea.toml redraws and its LVS catches; the fault of fb and vref swapped is planted in picorail.spice, the level above the drawn blocks. One divider unit at half width (tests/faults/divider_unit_half_width.patch) moves the model's largest trim step from 0.28 to 0.51% and fails model_step_max
    * - a mismatch row with no corners runs at tt, while the 10 Hz loop gain's margin is thinnest at fast_hot
      - medium
      - that row's samples run at fast_hot, the start-up peak's at tt

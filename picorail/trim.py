@@ -102,3 +102,37 @@ def choose_code(first, second, target=TARGET_V):
         code, predicted[code], (predicted[code] - target) / target * 100, target,
     )
     return TrimResult(code, tuple(float(v) for v in predicted), float(intercept), float(slope), measurements, clamped)
+
+
+# COMMAND LINE
+def parse_pair(text):
+    code, separator, vout = text.partition(":")
+    if not separator:
+        raise TrimError(f"a measurement is CODE:VOUT, not {text!r}")
+    try:
+        return int(code), float(vout)
+    except ValueError:
+        raise TrimError(f"a measurement is CODE:VOUT with an integer code and VOUT in volts, not {text!r}") from None
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(
+        prog="python3 -m picorail.trim",
+        description="Choose the trim code from VOUT measured at two codes at 27 C, VIN 1.55 V and 1 mA.")
+    parser.add_argument("measurements", nargs=2, metavar="CODE:VOUT", help="for example 8:1.17653 24:1.22723")
+    args = parser.parse_args(argv)
+    logging.basicConfig(level=logging.INFO, format="%(levelname)s %(message)s", stream=sys.stderr)
+    try:
+        result = choose_code(*(parse_pair(text) for text in args.measurements))
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {result.code}")
+    return 2 if result.clamped else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

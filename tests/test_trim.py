@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from picorail.trim import TrimError, choose_code
+from picorail.trim import TrimError, choose_code, main
 
 UNIT = 0.0026 / 1.2  # nominal unit resistor over the string total
 
@@ -125,3 +125,22 @@ def test_log_records(caplog):
     assert messages[2].startswith("fit 1/VOUT = ")
     assert messages[3].startswith("chose code 18, predicted VOUT 1.200431 V")
     assert all(r.levelno == logging.INFO for r in caplog.records)
+
+
+# COMMAND LINE
+def test_command_line_prints_the_code(capsys):
+    vout = divider(1 / 1.17 + 8 * UNIT)
+    assert main([f"8:{vout(8)}", f"24:{vout(24)}"]) == 0
+    assert capsys.readouterr().out == "code = 18\n"
+
+
+def test_command_line_garbled_measurement_fails(capsys):
+    assert main(["8:1.17x", "24:1.22"]) == 1
+    assert "CODE:VOUT" in capsys.readouterr().err
+    assert main(["8=1.17", "24:1.22"]) == 1
+
+
+def test_command_line_outside_the_range_is_flagged(capsys):
+    vout = divider(1 / 1.10 + 8 * UNIT)  # 1.2 V lies above code 31
+    assert main([f"8:{vout(8)}", f"24:{vout(24)}"]) == 2
+    assert capsys.readouterr().out == "code = 31\n"

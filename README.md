@@ -66,11 +66,13 @@ Every figure below is from `signoff run signoff/picorail.toml` in a whole CI run
 | gate's first 20 mV rise after the load edge starts | stretch ≤ 5 ns | **9.5 ns, unmet** (8.9) | **9.3 ns, unmet** (8.7) | **10.5 ns, unmet** (9.9) |
 | SVSA gain at 10 MHz | ≥ 8 (own row) | 10.20 (11.45) | 11.52 (12.83) | 8.79 (10.08) |
 | own rules on the drawn core: LU.b, wide-metal spacing, junctions on gp and gn | 0 (own rows) | 0 | | |
-| model against transistors, noise | ≤ 2 dB | not built | not built | not built |
+| model against transistors, integrated noise at 20 mA | ≤ 2 dB | 0.008 dB | 0.008 dB | 0.008 dB |
+| error after trim, worst of 10000 model draws | ≤ 0.5% (own row) | 0.171% | 0.168% | 0.174% |
+| trim step in the model, smallest / largest | 0.2 to 0.3% (own rows) | 0.242 / 0.282% | 0.242 / 0.283% | 0.242 / 0.281% |
 
-The rest of the spike path's rows (SVSA gain, transconductance, gp and gn swing beyond the rails) are in doc/spike_path.md. `make crossings` ran, on the schematic before the core was drawn, each block's shortest bench at the four crossings of process, temperature and rails that no corner holds; doc/crossings.md records every figure and the command that made it. The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate. The three planted faults are caught.
+The rest of the spike path's rows (SVSA gain, transconductance, gp and gn swing beyond the rails) are in doc/spike_path.md. `make crossings` ran each block's shortest bench and the whole-regulator benches, with the extracted core, at the four crossings of process, temperature and rails that no corner holds; doc/crossings.md records every figure and the command that made it. The droop and overshoot there are at most 128.3 and 124.2 mV (fast process, 110 °C, both rails low). The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate. The four planted faults are caught: positive feedback at the EA (vout_typical), a wrong reset code in the register (logic_bench), a divider unit at half width (model_step_max, 0.51% at every corner) and a missing drain via in the EA layout (its LVS).
 
-What is not met or not built yet is listed in signoff/pending, which CI prints: the push-pull's pull-down peak at fast_hot, the spike path's 5 ns delay budget, two figures at one crossing (run on the schematic only), the model, the circuit fault that must move one of its figures, and the datasheet.
+What is not met is listed in signoff/pending, which CI prints: the push-pull's pull-down peak at fast_hot, the spike path's 5 ns delay budget, and two figures at one crossing (the pull-down peak again, and the EA's open-loop gate, which reads the clamp there).
 
 ## Drawn core
 
@@ -84,6 +86,10 @@ The EA, the SVSA and the push-pull stage are drawn by short Magic scripts in lay
 
 The pictures are made by `make layout-plots`. What moved between schematic and extraction, and why, is in doc/design_notes.md (drawn core).
 
+## Model and datasheet
+
+picorail/model.py models the output noise and the VOUT error from block runs, and the bench `model` (picorail/modelbench.py) builds it at each corner through the same netlist as the transistors. Each block is held at the whole regulator's operating point, its admittance at its ports comes from .ac and its noise current from .noise, and the blocks are joined by their nodal equations. The model's integrated noise agrees with the transistors' within 0.008 dB at every corner, and it gives each source's share: the EA 26.3 µVrms, the divider 20.1 µVrms and the spike path 5.0 µVrms at tt. Its VOUT error follows the divider's tap ratios at the corner's temperature, the EA's input error at both loads, the VAUX and VIN terms of the network and the offset spread from the kit's mismatch coefficients, and it runs the trim procedure on 10000 draws. `make records` runs the long records on the model (doc/records.md): the trim yield over 100000 draws, all 32 codes at −20, 27 and 110 °C, the noise and PSR spectra at every corner, and the model's spread against the trim bench's own mismatch samples. The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every figure with its worst corner and source, the main curves and the trim procedure for a test engineer.
+
 ## Use
 
 On a fresh machine with the kit, ngspice, Yosys, Icarus, OpenROAD and signoff installed, as root from the repository's root:
@@ -93,7 +99,7 @@ bash .ci/run        # sets up, builds, tests, and runs signoff on every configur
 make setup test     # sets up, then the tests alone: pytest and the Icarus and ngspice benches of the trim register
 ```
 
-`make layout` draws the three core blocks and writes their merged extractions into build/layout, which every bench of the whole regulator needs. `make sim BENCH=loadstep CORNER=fast_hot` runs one bench at one corner while designing. `make crossings` runs each block's shortest bench and the whole-regulator benches at the crossings of the specification's ranges and writes doc/crossings.md (about 10 minutes on 6 jobs, outside CI). `make spike-stimulus` remakes the spike block bench's sense waveform from a fast_hot load step.
+`make layout` draws the three core blocks and writes their merged extractions into build/layout, which every bench of the whole regulator needs. `make records` runs the model's long records and the trim bench's mismatch samples into doc/records.md and the noise, PSR and trim plots. `make datasheet-plots` runs the load step, loop and start-up benches for the datasheet's other plots. `python3 -m picorail.trim 8:VOUT8 24:VOUT24` is the trim procedure for a tester (datasheet, Trim procedure). `make sim BENCH=loadstep CORNER=fast_hot` runs one bench at one corner while designing. `make crossings` runs each block's shortest bench and the whole-regulator benches at the crossings of the specification's ranges and writes doc/crossings.md (12.6 minutes on 3 jobs, outside CI). `make spike-stimulus` remakes the spike block bench's sense waveform from a fast_hot load step.
 
 ## Sign-off
 
@@ -125,10 +131,10 @@ The trim register is supplied from vout, so it loses its code whenever VOUT coll
 | circuits/ | one block a file and picorail.spice joining them; divider.spice is written by divider.py |
 | rtl/ | trim_reg.sv |
 | benches/ | ngspice decks and the register's Icarus benches |
-| picorail/ | the trim procedure, the trim bench and the measurement code |
+| picorail/ | the trim procedure, the trim bench, the model and its bench, the long records, the datasheet plots and the measurement code |
 | flow/ | OpenROAD configuration and scripts for trim_reg |
 | layout/ | one Magic script per drawn block, the resistor-layer and finger-merge steps, the rule script and the picture script |
 | signoff/ | picorail.toml, one configuration per drawn block, the copies of the locked limits, pending |
 | crossings/ | the crossings harness, which writes its configuration into build/crossings |
 | tests/ | pytest cases, tests/cases/ (own inputs), tests/faults/ (deliberate-bug patches) |
-| doc/ | design notes, the review table, the spike path, the crossings record and the pictures of the drawn blocks |
+| doc/ | datasheet, design notes, the review table, the spike path, the model, the crossings and long records, and the plots |

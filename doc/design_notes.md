@@ -117,11 +117,11 @@ The gate still first stands 20 mV above its lowest point only 8.4 to 9.9 ns into
 
 ## Crossings and load train
 
-The crossings are run by `make crossings` and recorded in the crossings record (Crossings, Results). The load train is `signoff sim signoff/picorail.toml loadtrain --corner CORNER`.
+The crossings are run by `make crossings` and recorded in the crossings record (Crossings, Results), last on the extracted core. The load train is `signoff sim signoff/picorail.toml loadtrain --corner CORNER`.
 
 - **The first circuit missed six rows at the crossings.** The VAUX-first start-up peak reached 1.3316 V at slow process, −20 °C, VIN 1.65 V and VAUX 3.6 V and 1.3277 V at fast_hot with wcs passives, the 10 Hz loop gain fell to 52.2 dB at 20 mA at fast process, 110 °C and both rails low, and the droop reached 159.5 and 155.2 mV at the two fast crossings. The dropout-sensing clamp and the slope stage mend all of them. The present design meets every row at every crossing but the four below.
-- **gate_lift** (a stretch row) is 8.4 to 10.2 ns at the crossings, as at the corners.
-- **spike_peak_down** is 35.5 µA at fast process, 110 °C, VIN 1.45 V and VAUX 3.0 V, as at fast_hot. It is listed.
+- **gate_lift** (a stretch row) is 9.05 to 10.76 ns at the crossings on the extracted core (8.4 to 10.2 ns on the schematic), as at the corners.
+- **spike_peak_down** is 39.1 µA at fast process, 110 °C, VIN 1.45 V and VAUX 3.0 V on the extracted core (35.5 µA on the schematic), as at fast_hot. It is listed.
 - **ea_gate_high is 2.375 V at fast process, 110 °C, VIN 1.45 V and VAUX 3.0 V**, against the row's 2.55 V. With the loop open VOUT rises to VIN, so the clamp's dropout sense holds the gate about 0.9 V above VIN, and the figure reads the clamp rather than the EA's swing. In regulation the gate needs 2.135 V there at 20 mA, and the EA's own headroom (ea_headroom, from pins) is met at every corner and crossing. The row is listed until the EA block bench reads the EA's swing with the clamp's dropout sense held off.
 - **The load-train overshoot grew edge by edge in the first circuit** (124.7 mV after the first falling edge to 164.6 mV after the tenth at fast_hot). The stiffer push-pull bias (spike path) mends it: 130.6 mV at fast_hot, worst at the first edge, and 89.2 and 77.3 mV of droop and 63.2 and 47.6 mV of overshoot at tt and slow_cold.
 
@@ -162,3 +162,11 @@ gp and gn touch only the output devices' gates, the MIM top plates and the resis
 
 - **Droop up by 6 to 7 mV.** In the fast_hot load step gp falls 90 mV by 4 ns and 456 mV by 8 ns on the extracted core, against 113 and 537 mV on the schematic, and the gate's first rise comes 0.6 ns later. The slope stage drives gp through C1F from fast, and fast now carries 53 fF of wiring (43 fF in the SVSA, 10 fF in the push-pull) where the schematic had a 5 fF estimate, so part of the stage's swing is lost before C1F. The droop still keeps 24 mV from its limit at fast_hot, so nothing was resized. The SVSA gain fell for the same reason on mirror and out.
 - **Pull-down peak up, pull-up peak at fast_hot down.** The first comes from the peak-limit fingering above. The second follows the lower SVSA swing. The pull-down peak at fast_hot stays listed.
+
+## Model
+
+The model is described in "Model of noise and VOUT error". Its figures are from `signoff sim signoff/picorail.toml model --corner CORNER` on the extracted core.
+
+- **The string's ratio spread five times too large.** The first spread of a tap ratio weighted the upper segment by r, where dr/r = (1 − r)(dR_below/R_below − dR_above/R_above) weights both segments by 1 − r. It gave a VOUT sigma of 0.236% at code 16 where the string adds 0.044% to the EA's 0.118%. The test that draws 20000 strings and compares their spread with the formula found it, and the model now gives 0.126%.
+- **No noise spectrum after the AC runs.** ngspice numbers its plots by kind across one session, so after two AC analyses the density curves of the first .noise run were not in a plot named noise1 and the deck stopped with no vector. Each deck now steps back to the density plot with `setplot previous` right after its noise run.
+- **Operating points to six digits.** `echo $&v(node)` prints six significant digits whatever numdgt says, which leaves the EA's input error (tens of µV) at the resolution of its last digit. The decks print their operating points with `print`, which follows numdgt (12).

@@ -1,0 +1,132 @@
+# picorail datasheet
+
+picorail is a capacitor-less low-dropout regulator for IHP SG13G2 that gives a PLL a quiet, trimmed 1.2 V rail from a 1.45 to 1.65 V input. An sg13_hv NMOS source follower carries the load current. Its gate is driven from a 3.0 to 3.6 V auxiliary rail by a folded-cascode error amplifier, and a spike-voltage-sampling path lifts or pulls the gate within nanoseconds of a load edge. The output needs no external capacitor. It holds a 50 pF on-chip load through steps between 0.1 and 20 mA with 100 ns edges. A 5-bit divider trims VOUT over ±4% in 0.26% steps, and a register of the kit's standard cells, supplied from VOUT, holds the code.
+
+The error amplifier, the sampling amplifier and the push-pull stage are drawn and extracted. The pass device, the divider, the compensation, the clamp, the bias and the register are schematics with junction areas and estimated wire loads, so the macro as a whole is not drawn yet.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vin | supply | 1.45 to 1.65 V | pass-device drain |
+| vaux | supply | 3.0 to 3.6 V | error amplifier, spike path, clamp and bias |
+| gnd | ground | 0 V | substrate and return |
+| vout | output | 1.2 V, 0.1 to 20 mA | regulated output, also supplies the trim register |
+| vsense | input | 1.2 V | Kelvin sense, tied to vout at the load |
+| vref | input | 1.000 V | reference, taken as noiseless, 1 kΩ source or less |
+| ibias | input | 2 µA into the pin | bias current from vaux |
+| trim_code[4:0] | digital input | vout levels | trim code, a higher code gives a higher VOUT |
+| trim_load | digital input | vout levels | a rising edge loads trim_code |
+| trim_rst_n | digital input | vout levels | asynchronous, low sets code 16 |
+
+The register is supplied from vout, so it loses its code whenever VOUT collapses, for example when VIN drops out while VAUX stays up. trim_rst_n must be held low through every VOUT ramp and released once VOUT has settled, and the stored code must then be written again (code on trim_code, one trim_load pulse). Code 16 gives 1.2 V within the untrimmed spread below. The digital pins are static except while a code is loaded. The rails may ramp in either order. vsense must be joined to vout at the load, because the loop and the spike path regulate the sense point.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| VIN | 1.45 to 1.65 V |
+| VAUX | 3.0 to 3.6 V |
+| junction temperature | −20 to 110 °C |
+| load current | 0.1 to 20 mA, edges of 100 ns or slower |
+| load capacitance | 50 pF on chip |
+| vref | 1.000 V, ibias 2 µA |
+
+## Electrical characteristics
+
+The transistor figures are from `signoff run signoff/picorail.toml` in the CI run named in the README (Results), with the EA, SVSA and push-pull from their extracted layouts (extracted core). Block-bench figures marked schematic come from blocks that stay schematic. Model figures are from the bench `model` in the same run. Each figure is the worst over the corners tt (1.55 V, 3.3 V, 27 °C), slow_cold (ss, 1.45 V, 3.0 V, −20 °C, worst-case passives) and fast_hot (ff, 1.65 V, 3.6 V, 110 °C, best-case passives), and the worst corner is named.
+
+| Parameter | Condition | Limit | Worst | At | Source |
+|---|---|---|---|---|---|
+| VOUT at code 16 | 0.1 and 20 mA | 1.164 to 1.236 V | 1.1999 to 1.2002 V | slow_cold, fast_hot | extracted core |
+| VOUT error after trim | 8 mismatch samples, −20 and 110 °C, 1.45 and 1.65 V, 0.1 and 20 mA | ≤ 0.5% | 0.189% | slow_cold | extracted core |
+| VOUT error after trim | 10000 draws of offset and string mismatch | ≤ 0.5% | 0.174% | fast_hot | model |
+| VOUT error before trim | same samples, reported only | none | 0.284% | fast_hot | extracted core |
+| VOUT sigma before trim | EA offset and string | none | 0.131% | fast_hot | model |
+| trim range | code 0 and 31 against code 16 | beyond ±4% | −4.02 / +4.08% | fast_hot | schematic (divider) |
+| trim step | between neighbouring codes | 0.2 to 0.3% | 0.242 to 0.283% | slow_cold | schematic (divider) |
+| droop | 0.1 to 20 mA in 100 ns, 50 pF | ≤ 150 mV | 125.5 mV | fast_hot | extracted core |
+| overshoot | 20 to 0.1 mA in 100 ns | ≤ 150 mV | 119.0 mV | fast_hot | extracted core |
+| droop, 8 mismatch samples | tt | ≤ 150 mV | 96.4 mV | tt | extracted core |
+| recovery to 10 mV | after either edge | ≤ 1 µs | 373 ns | fast_hot | extracted core |
+| phase margin | 0.1 and 20 mA, total loop with the spike path | ≥ 45° | 72.9° | fast_hot | extracted core |
+| loop gain at 10 Hz | 0.1 and 20 mA | ≥ 60 dB | 69.4 dB | slow_cold | extracted core |
+| output noise | 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms | 39.0 µVrms | fast_hot | extracted core |
+| output noise, model against transistors | same | ≤ 2 dB | 0.008 dB | every corner | model |
+| PSR from VIN at 1 kHz | 1.45 V, 20 mA | ≥ 40 dB | 75.1 dB | fast_hot | extracted core |
+| PSR from VIN at 100 kHz | 1.45 V, 20 mA | stretch ≥ 25 dB | 38.6 dB | fast_hot | extracted core |
+| VOUT change with VAUX | near DC, 20 mA | none | 0.33 mV/V | fast_hot | model |
+| quiescent current | both rails, 0.1 mA load, divider and bias in | ≤ 250 µA | 182.3 µA | tt | extracted core |
+| start-up peak | 10 µs ramps, either order | ≤ 1.32 V | 1.204 V | every corner | extracted core |
+| start-up peak | 1 µs ramps, either order | ≤ 1.32 V | 1.230 V | fast_hot | extracted core |
+| start-up settling | 20 to 40 µs after the later ramp | ≤ 1% | 0% | every corner | extracted core |
+| pass VGS, VGD in start-up | every ramp | ≤ 3.3 V | 0.97 V | slow_cold | extracted core |
+
+Two figures of the spike path are below their own targets: the push-pull's pull-down peak is 39.5 µA at fast_hot against 60 µA, and the gate first rises 20 mV 9.3 to 10.5 ns into the load edge against a stretch target of 5 ns. The droop and overshoot that they serve are met. Both are listed in signoff/pending.
+
+## Typical curves
+
+The load transient at the three corners, from `make datasheet-plots` (signoff sim loadstep at tt, slow_cold and fast_hot, extracted core):
+
+![Load transient](plot_load_transient.png)
+
+Loop gain and phase at 0.1 and 20 mA, tt (signoff sim loop, extracted core):
+
+![Loop gain](plot_loop.png)
+
+Output noise density and PSR from VIN at 20 mA, transistors against the model, from `make records` (signoff sim model at each corner, extracted core). The corners' own VIN applies, so fast_hot runs at 1.65 V here, where the PSR row above holds 1.45 V:
+
+![Noise density](plot_noise.png)
+
+![PSR](plot_psr.png)
+
+Start-up with VIN first and VAUX first, 10 µs ramps, tt (signoff sim startup, extracted core):
+
+![Start-up](plot_startup.png)
+
+The trim transfer at −20, 27 and 110 °C and the error before and after trim over 100000 draws at tt, from `make records` (model):
+
+![Trim](plot_trim.png)
+
+The drawn core, from `make layout-plots`:
+
+| EA, 58.7 × 65.2 µm | SVSA, 128.8 × 149.0 µm | push-pull, 95.0 × 124.9 µm |
+|---|---|---|
+| ![EA](layout_ea.png) | ![SVSA](layout_svsa.png) | ![push-pull](layout_pushpull.png) |
+
+## Trim procedure
+
+Each part is trimmed once, at 27 °C, VIN 1.55 V, VAUX 3.3 V and a 1 mA load, and the chosen code is stored by the system and written into the register after every power-up.
+
+1. Power both rails with trim_rst_n low, wait until VOUT has settled, and release trim_rst_n.
+2. Put code 8 on trim_code, give one trim_load pulse, wait 2 µs and measure VOUT (average over at least 0.5 µs).
+3. Repeat with code 24.
+4. Run `python3 -m picorail.trim 8:VOUT8 24:VOUT24` with both readings in volts, for example `python3 -m picorail.trim 8:1.17653 24:1.22723`.
+5. Write the printed code with one trim_load pulse, store it, and keep the log.
+
+The procedure fits 1/VOUT as a straight line in the code, which is the divider's own form, predicts VOUT at all 32 codes and picks the code nearest 1.2 V. It prints `code = N` on its standard output and logs to its standard error:
+
+```
+INFO measured VOUT 1.176530 V at code 8
+INFO measured VOUT 1.227230 V at code 24
+INFO fit 1/VOUT = 0.867514 - 2.194618e-03 * code per volt, predicting 1.152719 V at code 0 to 1.250812 V at code 31
+INFO chose code 16, predicted VOUT 1.201345 V, +0.112% from 1.2000 V
+```
+
+| Exit status | Meaning | Action |
+|---|---|---|
+| 0 | code chosen | store the code |
+| 1 | no code (message below) | check the setup and measure again |
+| 2 | 1.2 V lies outside the trim range; the nearest end code is printed with a warning | reject the part |
+
+| Message | Cause |
+|---|---|
+| `a measurement is CODE:VOUT ...` | an argument is not a code and a voltage joined by a colon |
+| `trim code N is outside 0 to 31` | a code that the register cannot hold |
+| `VOUT at code N is V V, outside the plausible 0.9 to 1.5 V` | the regulator is not regulating, or the reading is wrong |
+| `both measurements are at code N; two different codes are needed` | the same code was measured twice |
+| `VOUT does not rise with code (...); the fit has the wrong sign` | the codes were not loaded, or the readings were swapped |
+| `the fit gives no finite VOUT at code N` | readings far apart, so the fit reaches no VOUT at an end code |
+| `WARNING target 1.2000 V is outside the trim range ...; the code is clamped` | the part cannot reach 1.2 V (exit status 2) |
+
+The trim bench (picorail/trimbench.py) runs this procedure on the transistors at every corner, and the model runs it on each of its draws.
