@@ -1,4 +1,3 @@
-import argparse
 import json
 import logging
 import math
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from picorail import model, trim, trimbench
-from picorail.spicerun import KIT, SimulationError, parse_results, run_ngspice
+from picorail.spicerun import KIT, parse_results, run_ngspice
 
 log = logging.getLogger("picorail.modelbench")
 
@@ -695,31 +694,7 @@ def core_source(netlist_text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m picorail.modelbench")
-    parser.add_argument("--circuit", type=Path, default=CIRCUIT, help="netlist holding the picorail subcircuit")
-    args = parser.parse_args(argv)
-
-    package_log = logging.getLogger("picorail")
-    package_log.setLevel(logging.INFO)
-    handlers = [logging.StreamHandler(sys.stderr)]
-    try:
-        setting = trimbench.read_environment(os.environ)
-        handlers.append(logging.FileHandler(setting.workdir / "modelbench.log", mode="w"))
-        for handler in handlers:
-            handler.setFormatter(logging.Formatter("%(levelname)s %(name)s: %(message)s"))
-            package_log.addHandler(handler)
-        figures = run(setting, args.circuit.resolve())
-    except (BenchError, SimulationError, model.ModelError, trim.TrimError, trimbench.BenchError) as error:
-        print(f"modelbench: {error}", file=sys.stderr)
-        return 1
-    finally:
-        for handler in handlers:
-            package_log.removeHandler(handler)
-            handler.close()
-
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return trimbench.serve("modelbench", run, (BenchError, model.ModelError), argv)
 
 
 if __name__ == "__main__":

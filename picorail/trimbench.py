@@ -408,8 +408,9 @@ def run(setting, circuit):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m picorail.trimbench")
+def serve(name, run, errors, argv=None):
+    """Command-bench main: read the corner from the environment, log to the run folder, print figures."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m picorail.{name}")
     parser.add_argument("--circuit", type=Path, default=CIRCUIT, help="netlist holding the picorail subcircuit")
     args = parser.parse_args(argv)
 
@@ -418,22 +419,26 @@ def main(argv=None):
     handlers = [logging.StreamHandler(sys.stderr)]
     try:
         setting = read_environment(os.environ)
-        handlers.append(logging.FileHandler(setting.workdir / "trimbench.log", mode="w"))
+        handlers.append(logging.FileHandler(setting.workdir / f"{name}.log", mode="w"))
         for handler in handlers:
             handler.setFormatter(logging.Formatter("%(levelname)s %(name)s: %(message)s"))
             package_log.addHandler(handler)
         figures = run(setting, args.circuit.resolve())
-    except (BenchError, SimulationError, trim.TrimError) as error:
-        print(f"trimbench: {error}", file=sys.stderr)
+    except (BenchError, SimulationError, trim.TrimError) + tuple(errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     finally:
         for handler in handlers:
             package_log.removeHandler(handler)
             handler.close()
 
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value}" if isinstance(value, int) else f"{figure} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return serve("trimbench", run, (), argv)
 
 
 if __name__ == "__main__":
