@@ -26,7 +26,7 @@ The SVSA has two stages on the sense line. Its level stage compares vsense with 
 
 ## Results
 
-Every figure below is from `signoff run signoff/picorail.toml` in a whole CI run (`bash .ci/run` with an empty HOME on a clean clone of commit 05b3f43, 2026-12-24, 1469 s on 8 cores, SIGNOFF OPEN), with the EA, the SVSA and the push-pull stage simulated from their extracted layouts at every corner and the other blocks from their schematics with junction areas and estimated wire loads. Where a figure moved by 1% or more from the schematic, the schematic's figure from the CI run of commit 2f4bf49 follows in parentheses. The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner, and the mismatch rows are at the corner named. A different netlist draws different mismatch, so those rows move by chance as well.
+Every figure below is from `signoff run signoff/picorail.toml` in a whole CI run (`bash .ci/run` with an empty HOME on a clean clone of commit c8901a6, 2026-12-24, 1475 s on 8 cores, SIGNOFF OPEN), with the EA, the SVSA and the push-pull stage simulated from their extracted layouts at every corner and the other blocks from their schematics with junction areas and estimated wire loads. Where a figure moved by 1% or more from the schematic, the schematic's figure from the CI run of commit 2f4bf49 follows in parentheses. The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner, and the mismatch rows are at the corner named. A different netlist draws different mismatch, so those rows move by chance as well.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -103,7 +103,7 @@ make setup test     # sets up, then the tests alone: pytest and the Icarus and n
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today. A whole CI run of commit 05b3f43 on a clean clone took 1469 s on 8 cores.
+The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today. A whole CI run of commit c8901a6 on a clean clone took 1475 s on 8 cores.
 
 Python runs from a venv made on Debian's own interpreter with Debian's numpy, scipy, pytest and matplotlib, so that nothing depends on HOME.
 

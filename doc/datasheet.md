@@ -34,7 +34,7 @@ The register is supplied from vout, so it loses its code whenever VOUT collapses
 
 ## Electrical characteristics
 
-The transistor figures are from `signoff run signoff/picorail.toml` in the CI run of commit 05b3f43 (`bash .ci/run` on a clean clone, 2026-12-24), with the EA, SVSA and push-pull from their extracted layouts (extracted core). Block-bench figures marked schematic come from blocks that stay schematic. Model figures are from the bench `model` in the same run. Each figure is the worst over the corners tt (1.55 V, 3.3 V, 27 °C), slow_cold (ss, 1.45 V, 3.0 V, −20 °C, worst-case passives) and fast_hot (ff, 1.65 V, 3.6 V, 110 °C, best-case passives), and the worst corner is named.
+The transistor figures are from `signoff run signoff/picorail.toml` in the CI run of commit c8901a6 (`bash .ci/run` on a clean clone, 2026-12-24), with the EA, SVSA and push-pull from their extracted layouts (extracted core). Block-bench figures marked schematic come from blocks that stay schematic. Model figures are from the bench `model` in the same run. Each figure is the worst over the corners tt (1.55 V, 3.3 V, 27 °C), slow_cold (ss, 1.45 V, 3.0 V, −20 °C, worst-case passives) and fast_hot (ff, 1.65 V, 3.6 V, 110 °C, best-case passives), and the worst corner is named.
 
 | Parameter | Condition | Limit | Worst | At | Source |
 |---|---|---|---|---|---|

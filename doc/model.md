@@ -25,7 +25,7 @@ Each interval of the integral is taken as a power law, as ngspice integrates its
 
 The model leaves out the correlation between a block's ports, counts the bias cell's noise once in each of its three copies as if independent, and leaves out the trim register, the bench's source resistors and the pass device's gate noise. The keeper is inside the divider's density.
 
-`signoff sim signoff/picorail.toml model --corner C` (`make records` on the tree of commit 05b3f43, extracted core) gave the figures below, and the CI run of that commit gave the same model figures:
+`signoff sim signoff/picorail.toml model --corner C` (`make records` on the tree of commit 05b3f43, extracted core) gave the figures below, and the CI runs of that commit and of c8901a6 gave the same model figures:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
