@@ -9,6 +9,8 @@ import argparse
 import os
 import sys
 
+from picorail.spicerun import NetlistError, subcircuit
+
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rppd", "rhigh", "rsil")
 MIMS = ("cap_cmim", "cap_rfcmim")
@@ -17,45 +19,6 @@ MIMS = ("cap_cmim", "cap_rfcmim")
 ALLOWED = {**{model: {1} for model in MOS},
            **{model: {0, 1} for model in RESISTORS},
            **{model: {0, 1} for model in MIMS}}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise NetlistError("continuation line before any statement")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuit(text, name):
-    body = None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            if body is not None:
-                raise NetlistError(f"subcircuit {name} is defined twice")
-            body = []
-        elif keyword == ".ends" and body is not None and not isinstance(body, tuple):
-            body = tuple(body)
-        elif isinstance(body, list):
-            body.append(words)
-    if body is None:
-        raise NetlistError(f"no subcircuit {name}")
-    if isinstance(body, list):
-        raise NetlistError(f"subcircuit {name} has no .ends")
-    return body
 
 
 def terminals(words):
@@ -103,7 +66,7 @@ def main(argv=None):
         if not args.netlist or not os.path.isfile(args.netlist):
             raise NetlistError(f"no netlist at {args.netlist!r}")
         with open(args.netlist) as handle:
-            body = subcircuit(handle.read(), args.cell)
+            body = [line.split() for line in subcircuit(handle.read(), args.cell)]
         for net in nets:
             forbidden, found = count_junctions(body, net)
             if found == 0:

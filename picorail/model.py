@@ -7,8 +7,6 @@ import numpy as np
 
 from picorail import trim
 
-log = logging.getLogger(__name__)
-
 NOISE_BAND = (10.0, 1e6)
 TARGET_V = trim.TARGET_V
 ACCURACY_PCT = 0.5
@@ -57,7 +55,7 @@ def integrate_density(frequency, density, band=NOISE_BAND):
         if stop <= start:
             continue
         if s1 == 0 or s2 == 0:
-            total += 0.5 * (s1 + s2) * (stop - start) if s1 == s2 == 0 else _linear_part(f1, f2, s1, s2, start, stop)
+            total += _linear_part(f1, f2, s1, s2, start, stop)
             continue
         exponent = math.log(s2 / s1) / math.log(f2 / f1)
         scale = s1 / f1 ** exponent

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from picorail import model, trim, trimbench
-from picorail.spicerun import KIT, parse_results, run_ngspice
+from picorail.spicerun import KIT, NetlistError, parse_results, run_ngspice, subcircuit
 
 log = logging.getLogger("picorail.modelbench")
 
@@ -73,44 +73,6 @@ BLOCKS = (
 
 
 # CIRCUIT READING
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip() if not raw.lstrip().startswith("*") else ""
-        if not line.strip():
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise BenchError(f"a continuation line opens the netlist: {raw.strip()}")
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuit(text, name):
-    """Lines of one subcircuit: its header's pins and its body."""
-    body, pins, inside = [], None, False
-    for line in logical_lines(text):
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == name:
-            if pins is not None:
-                raise BenchError(f"subcircuit {name} is defined twice")
-            pins, inside = tokens[2:], True
-            continue
-        if inside and keyword == ".ends":
-            inside = False
-            continue
-        if inside:
-            body.append(line)
-    if pins is None:
-        raise BenchError(f"subcircuit {name} is not defined")
-    if inside:
-        raise BenchError(f"subcircuit {name} has no .ends")
-    return pins, body
-
-
 @dataclass(frozen=True)
 class Instance:
     line: str
@@ -120,7 +82,7 @@ class Instance:
 
 def regulator_parts(text):
     """Instances and wire estimates of the regulator's subcircuit, by cell."""
-    _, body = subcircuit(text, "picorail")
+    body = subcircuit(text, "picorail")
     instances, wires = {}, []
     for line in body:
         tokens = line.split()
@@ -178,10 +140,11 @@ def op_name(net):
     return "op_" + net.replace("xdut.", "")
 
 
-def regulator_deck(header, netlist, circuit, noise):
-    """The whole regulator at 20 mA and 0.1 mA: operating points, and at 20 mA its transfers and noise."""
+def regulator_deck(header, netlist, circuit, load, noise):
+    """The whole regulator's operating point; with noise, also its transfers and .noise at this load
+    and the operating point at 0.1 mA."""
     lines = deck_head("whole regulator, transistors", header, netlist)
-    lines += [f".include {circuit}", ""] + bench_sources(NOISE_LOAD)
+    lines += [f".include {circuit}", ""] + bench_sources(load)
     lines += [
         "XDUT vin vaux 0 vout vsense vref ibias trim_code4 trim_code3 trim_code2 trim_code1 trim_code0",
         "+ trim_load trim_rst_n picorail",
@@ -355,14 +318,14 @@ def read_ratios(text):
 
 # DEVICES FOR THE OFFSET
 EA_ROLES = {"inp": "input", "inn": "input", "nb": "sink", "mir": "load"}
-MOS_PARAMETER = re.compile(r"(\w+)\s*=\s*([^\s]+)")
+PARAMETER = re.compile(r"(\w+)\s*=\s*([^\s]+)")
 
 
 def ea_devices(netlist_text):
     """EA transistors whose mismatch moves its offset, by the net on their gate: the input pair,
     the folding sinks and the mirror loads. Cascodes and the tail are left out, because a cascode's
     error reaches the output divided by its own gain and the tail's is common to both sides."""
-    pins, body = subcircuit(netlist_text, "ea")
+    body = subcircuit(netlist_text, "ea")
     devices = []
     for line in body:
         tokens = line.split()
@@ -374,7 +337,7 @@ def ea_devices(netlist_text):
         gate = tokens[2]
         if gate not in EA_ROLES:
             continue
-        values = dict((key.lower(), value) for key, value in MOS_PARAMETER.findall(" ".join(tokens[6:])))
+        values = dict((key.lower(), value) for key, value in PARAMETER.findall(" ".join(tokens[6:])))
         try:
             width = spice_number(values["w"])
             length = spice_number(values["l"])
@@ -397,18 +360,23 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def kit_mismatch(kind):
-    """The kit's MOS mismatch coefficients of one device type, read from its ngspice library."""
+def kit_library(name):
+    """Path and text of one of the kit's ngspice model libraries."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise BenchError("PDK_ROOT is not set")
+    path = Path(root) / KIT / "libs.tech" / "ngspice" / "models" / name
+    try:
+        return path, path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the kit's library {name}: {error}") from None
+
+
+def kit_mismatch(kind):
+    """The kit's MOS mismatch coefficients of one device type, read from its ngspice library."""
     voltage = "hv" if "_hv_" in kind else "lv"
     channel = "pmos" if kind.endswith("pmos") else "nmos"
-    path = Path(root) / KIT / "libs.tech" / "ngspice" / "models" / f"sg13g2_mos{voltage}_mismatch.lib"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the kit's mismatch library: {error}") from None
+    path, text = kit_library(f"sg13g2_mos{voltage}_mismatch.lib")
     values = {}
     for name in ("delvto", "factuo", "dw", "dl"):
         found = re.findall(rf"^\s*\.param\s+sg13g2_{voltage}_{channel}_{name}_mm\s*=\s*(\S+)", text, re.MULTILINE)
@@ -421,15 +389,8 @@ def kit_mismatch(kind):
 
 def kit_resistor_sigma(cell):
     """The kit's relative sheet-resistance mismatch of a poly resistor of 1 um^2."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(root) / KIT / "libs.tech" / "ngspice" / "models" / "resistors_mod_mismatch.lib"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the kit's resistor mismatch library: {error}") from None
-    _, body = subcircuit(text, cell)
+    path, text = kit_library("resistors_mod_mismatch.lib")
+    body = subcircuit(text, cell)
     found = re.findall(r"(?<!\w)smm_rsh\s*=\s*(\S+)", " ".join(body))
     if len(found) != 1:
         raise BenchError(f"{path.name}: smm_rsh of {cell} found {len(found)} times")
@@ -438,7 +399,7 @@ def kit_resistor_sigma(cell):
 
 def divider_form(netlist_text):
     """The string's units from ground up (relative resistance, area) and the units below each tap."""
-    _, body = subcircuit(netlist_text, "divider")
+    body = subcircuit(netlist_text, "divider")
     edges = {}
     for line in body:
         tokens = line.split()
@@ -447,7 +408,7 @@ def divider_form(netlist_text):
         high, low = tokens[1], tokens[2]
         if "fb" in (high, low):
             continue  # the keeper
-        values = dict((key.lower(), value) for key, value in MOS_PARAMETER.findall(" ".join(tokens[5:])))
+        values = dict((key.lower(), value) for key, value in PARAMETER.findall(" ".join(tokens[5:])))
         width, length = spice_number(values["w"]), spice_number(values["l"])
         edges.setdefault(low, []).append((high, width, length))
     units, node, taps = [], "gnd", {}
@@ -505,7 +466,7 @@ class Regulator:
 
 def regulator_run(setting, circuit, folder):
     """The whole regulator at the corner: operating points at both loads, transfers and .noise."""
-    text = simulate("regulator", regulator_deck(setting.header, setting.netlist, circuit, True), folder)
+    text = simulate("regulator", regulator_deck(setting.header, setting.netlist, circuit, NOISE_LOAD, True), folder)
     operating, values = read_operating(text, True)
     if not values["onoise_total"] > 0:
         raise BenchError(f"the regulator's integrated noise is {values['onoise_total']}")
@@ -550,8 +511,7 @@ def trim_condition(setting, header_lines, circuit, instances, folder):
     """Operating point and tap ratios at the trim condition, on the corner's process and draw."""
     header = folder / "header_trim.spice"
     header.write_text("\n".join(trimbench.trim_header(header_lines)) + "\n")
-    deck = regulator_deck(header, setting.netlist, circuit, False).replace(
-        f"Iload vout 0 {NOISE_LOAD:g}", f"Iload vout 0 {trimbench.TRIM_LOAD:g}")
+    deck = regulator_deck(header, setting.netlist, circuit, trimbench.TRIM_LOAD, False)
     operating, _ = read_operating(simulate("regulator_trim", deck, folder), False)
     ratios = read_ratios(simulate("divider_trim", divider_deck(header, setting.netlist, instances,
                                                                operating.levels["vsense"]), folder))
@@ -694,7 +654,7 @@ def core_source(netlist_text):
 
 
 def main(argv=None):
-    return trimbench.serve("modelbench", run, (BenchError, model.ModelError), argv)
+    return trimbench.serve("modelbench", run, (BenchError, NetlistError, model.ModelError), argv)
 
 
 if __name__ == "__main__":

@@ -99,3 +99,46 @@ def parse_results(text, names):
     if missing:
         raise SimulationError(f"missing from the simulator output: {', '.join(missing)}")
     return {name: values[name] for name in names}
+
+
+# NETLIST READING
+class NetlistError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    """Statements of a SPICE netlist with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"[;$]", raw)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise NetlistError(f"a continuation line opens the netlist: {raw.strip()}")
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit(text, name):
+    """Statements of one subcircuit's body."""
+    body = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            if body is not None:
+                raise NetlistError(f"subcircuit {name} is defined twice")
+            body = []
+        elif keyword == ".ends" and isinstance(body, list):
+            body = tuple(body)
+        elif isinstance(body, list):
+            body.append(line)
+    if body is None:
+        raise NetlistError(f"subcircuit {name} is not defined")
+    if isinstance(body, list):
+        raise NetlistError(f"subcircuit {name} has no .ends")
+    return list(body)
+

@@ -1,5 +1,7 @@
+import argparse
 import logging
 import math
+import sys
 from dataclasses import dataclass
 from numbers import Real
 
@@ -116,9 +118,6 @@ def parse_pair(text):
 
 
 def main(argv=None):
-    import argparse
-    import sys
-
     parser = argparse.ArgumentParser(
         prog="python3 -m picorail.trim",
         description="Choose the trim code from VOUT measured at two codes at 27 C, VIN 1.55 V and 1 mA.")

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from picorail import modelbench
+from picorail import modelbench, spicerun
 from picorail.spicerun import SimulationError
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -148,3 +148,17 @@ def test_numbers_with_spice_suffixes():
     assert modelbench.spice_number("1e-06") == pytest.approx(1e-6)
     with pytest.raises(modelbench.BenchError):
         modelbench.spice_number("w")
+
+
+def test_subcircuit_reader_joins_lines_and_drops_comments():
+    text = ("* top\n.subckt cell a b\nXM1 a b 0 0 sg13_hv_nmos ; gate on b\n+ w=1u l=1u $ fingers\n"
+            "* inside\nR1 a b 1k\n.ends cell\n")
+    assert spicerun.subcircuit(text, "cell") == ["XM1 a b 0 0 sg13_hv_nmos w=1u l=1u", "R1 a b 1k"]
+    with pytest.raises(spicerun.NetlistError, match="not defined"):
+        spicerun.subcircuit(text, "other")
+    with pytest.raises(spicerun.NetlistError, match="no .ends"):
+        spicerun.subcircuit(text.replace(".ends cell\n", ""), "cell")
+    with pytest.raises(spicerun.NetlistError, match="defined twice"):
+        spicerun.subcircuit(text + text, "cell")
+    with pytest.raises(spicerun.NetlistError, match="continuation"):
+        spicerun.logical_lines("+ w=1u\n")
