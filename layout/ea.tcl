@@ -1,33 +1,9 @@
-load ea -silent
-drc off
-box 0 0 0 0
+source [file join [file dirname [info script]] draw.tcl]
+begin_cell ea
 
 # HELPERS
 # Generator cells get gate contacts on both ends, which keeps the cell origin on the centre
 # of the channel. The generator's w is the width of one finger when it is called from Tcl.
-
-proc snap {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [snap [expr {min($x0, $x1)}]] [snap [expr {min($y0, $y1)}]] \
-        [snap [expr {max($x0, $x1)}]] [snap [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc hline {layer x0 x1 y width} {
-    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
-proc vline {layer x y0 y1 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
-}
-
-proc via {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
 
 proc cell_for {type w l nf} {
     set key "$type $w $l $nf"
@@ -361,6 +337,4 @@ label_on nb metal2 -$edge [expr {$y_nb - 0.25}] [expr {0.5 - $edge}] [expr {$y_n
 label_on pb metal2 [expr {$edge - 0.5}] [expr {[strap_y mt 1] - 0.25}] $edge [expr {[strap_y mt 1] + 0.25}]
 label_on out metal3 1.1 38.6 1.9 39.2
 
-save ea
-gds write ea.gds
-quit -noprompt
+end_cell ea

@@ -1,33 +1,9 @@
-load pushpull -silent
-drc off
-box 0 0 0 0
+source [file join [file dirname [info script]] draw.tcl]
+begin_cell pushpull
 
 # HELPERS
 # Devices are kit generator cells without guard rings, centred on their channel. Ties,
 # straps, buses, trunks and the MIM and resistor connections are painted in this cell.
-
-proc snap {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [snap [expr {min($x0, $x1)}]] [snap [expr {min($y0, $y1)}]] \
-        [snap [expr {max($x0, $x1)}]] [snap [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc hline {layer x0 x1 y width} {
-    rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
-}
-
-proc vline {layer x y0 y1 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
-}
-
-proc via {layer x y width height} {
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
 
 proc place {cell name x y} {
     box 0 0 0 0
@@ -476,6 +452,4 @@ foreach net $trunk_order {
 label_on gp metal4 [expr {($x_r3 + 41.1) / 2.0}] $high_track(gp)
 label_on gn metal4 [expr {(38.35 + $::ux(mt2)) / 2.0}] $low_track(gn)
 
-save pushpull
-gds write pushpull.gds
-quit -noprompt
+end_cell pushpull

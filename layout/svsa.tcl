@@ -1,20 +1,9 @@
-load svsa -silent
-drc off
-box 0 0 0 0
+source [file join [file dirname [info script]] draw.tcl]
+begin_cell svsa
 
 # HELPERS
 # Every transistor is a generator cell with its own guard ring and gate contacts at both ends,
 # which keeps the cell symmetric, so its bounding box centre is the channel centre.
-
-proc snap {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [snap [expr {min($x0, $x1)}]] [snap [expr {min($y0, $y1)}]] \
-        [snap [expr {max($x0, $x1)}]] [snap [expr {max($y0, $y1)}]]
-    paint $layer
-}
 
 proc device {name type w l nf x cy} {
     box 0 0 0 0
@@ -471,6 +460,4 @@ foreach {net x} $trunks {
 }
 select clear
 
-save svsa
-gds write svsa.gds
-quit -noprompt
+end_cell svsa

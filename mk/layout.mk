@@ -9,7 +9,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 # writes BLOCK.gds there. Magic exits 0 after a Tcl error, so the GDS itself is the proof.
 layout: $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds $(LAYOUT_DIR)/$(block).spice)
 
-$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/resistor_layers.py
+$(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	@rm -rf $(LAYOUT_DIR)/$* && mkdir -p $(LAYOUT_DIR)/$*
 	cd $(LAYOUT_DIR)/$* && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
 	@test -s $(LAYOUT_DIR)/$*/$*.gds || { echo "layout: $< wrote no $*.gds (see $(LAYOUT_DIR)/$*/magic.log)" >&2; exit 1; }
