@@ -25,6 +25,18 @@ $(LAYOUT_DIR)/%.spice: $(LAYOUT_DIR)/%.gds layout/merge_fingers.py circuits/%.sp
 	$(LOGIC_PYTHON) layout/merge_fingers.py build/extracted/$*.spice > $@.tmp
 	mv $@.tmp $@
 
+# The pass device is extracted twice: with resistance for its lumped pin-to-finger resistors, and
+# with capacitance alone for the fingers to merge. A pattern rule's recipe is taken over by this one.
+$(LAYOUT_DIR)/pass.spice: $(LAYOUT_DIR)/pass.gds layout/merge_fingers.py layout/pass_lumped.py circuits/pass.spice signoff/pass.toml
+	$(SIGNOFF) extract signoff/pass.toml pass > $(LAYOUT_DIR)/pass/extract.log 2>&1 \
+	  || { echo "layout: signoff extract failed for pass (see $(LAYOUT_DIR)/pass/extract.log)" >&2; exit 1; }
+	$(SIGNOFF) extract signoff/pass.toml pass -D parasitics=c --out build/signoff/pass.extract.c \
+	  --to $(LAYOUT_DIR)/pass/c > $(LAYOUT_DIR)/pass/extract_c.log 2>&1 \
+	  || { echo "layout: signoff extract -D parasitics=c failed for pass (see $(LAYOUT_DIR)/pass/extract_c.log)" >&2; exit 1; }
+	$(LOGIC_PYTHON) layout/merge_fingers.py $(LAYOUT_DIR)/pass/c/pass.spice > $(LAYOUT_DIR)/pass/merged.spice
+	$(LOGIC_PYTHON) layout/pass_lumped.py build/extracted/pass.spice $(LAYOUT_DIR)/pass/merged.spice > $@.tmp
+	mv $@.tmp $@
+
 # OWN RULES
 # LU.b and the wide-metal spacing rules, measured on the drawn blocks as they are now
 .PHONY: layout-rules layout-plots
