@@ -66,8 +66,8 @@ foreach {low high} $rows {
 
 # STRAPS
 # Sixteen vertical straps, drain and source in turn. At each row half of its net a strap has a
-# stack of six Via2, Via3 and Via4 cuts and three TopVia1 cuts, and a narrow Metal3 rail joins
-# its stacks across the rows. TopMetal1 over the strap carries the current to its bus.
+# stack of twelve cuts on each of Via2, Via3 and Via4 and three TopVia1 cuts, and a narrow Metal3
+# rail joins its stacks across the rows. TopMetal1 over the strap carries the current to its bus.
 set straps 16
 set strap_pitch [expr {($x_right - $x_left) / $straps}]
 proc strap_x {j} {
