@@ -20,8 +20,9 @@ Xreg trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_load trim_rst_n
 + q4 q3 q2 q1 q0 qb4 qb3 qb2 qb1 qb0 vout gnd trim_reg
 
 * WIRE ESTIMATES
-* the gate runs from the EA and push-pull across the pass array; fb, sv, svf and the bias sinks are short
-Cwgate gate gnd 100f
+* the gate runs from the EA and push-pull to the pass device's gate rail, whose own load is in its
+* extraction, and on to comp and clamp beside it; fb, sv, svf and the bias sinks are short
+Cwgate gate gnd 50f
 Cwfb fb gnd 10f
 Cwsv sv gnd 10f
 Cwsvf svf gnd 10f
