@@ -1,6 +1,4 @@
 * picorail bias: mirrors of the 2 uA ibias into the EA, SVSA and push-pull biases
-* Every NMOS is made of w=2u l=4u units and every PMOS but XMP4 of the same unit, so the
-* mirror ratios rest on unit matching.
 .subckt bias vaux gnd ibias pb ncas pcas ibn_sv ibn_pp ibn_sf ibn_pk
 
 * INPUT DIODE
@@ -27,7 +25,8 @@ XMP4 pcas pcas vaux vaux sg13_hv_pmos w=2.4u l=3u
 
 * SPIKE PATH BIAS SINKS
 XMN5 ibn_sv ibias gnd gnd sg13_hv_nmos w=2u l=4u
-* 1/8 of a unit: 0.25 uA for the push-pull diodes, eight units in series for the W/L of 1u/16u
+* 1/8 of a unit: 0.25 uA for the push-pull diodes, as eight units in series (the W/L of 1u/16u).
+* A single 1u/16u device gave 0.227 to 0.245 uA over the corners, the units give 0.255 to 0.256 uA.
 XMN6A ibn_pp ibias pp1 gnd sg13_hv_nmos w=2u l=4u
 XMN6B pp1 ibias pp2 gnd sg13_hv_nmos w=2u l=4u
 XMN6C pp2 ibias pp3 gnd sg13_hv_nmos w=2u l=4u
