@@ -1,5 +1,5 @@
 LAYOUT_DIR := build/layout
-LAYOUT_BLOCKS := ea svsa pushpull pass
+LAYOUT_BLOCKS := ea svsa pushpull pass bias clamp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
