@@ -57,9 +57,6 @@ def main():
     out.append("* KEEPER")
     out.append("* 1.19 Mohm holds fb at tap 16 while vout is too low for any switch to conduct")
     out.append("XRK fb tap16 gnd rhigh w=0.5u l=368u b=0")
-    out.append("")
-    out.append("* WIRE ESTIMATES")
-    out.append("Cw1 fb gnd 20f")
     out.append(".ends divider")
     sys.stdout.write("\n".join(out) + "\n")
 

@@ -8,13 +8,16 @@ much more often. Fingers of one model, gate, bulk, length and finger width betwe
 two nets become one device with w and the junction areas summed and ng the finger count, the
 form the schematic uses. The kit's mismatch scales with the total area, so the merged device
 draws the same spread. A dummy with all four terminals on one net carries nothing and is
-dropped. Every other line, the wiring capacitance among them, is kept as it is.
+dropped, and so is a resistor with both ends on one net (the dummy units around a resistor
+array, whose ends are tied to gnd). Every other line, the wiring capacitance among them, is kept
+as it is.
 """
 
 import re
 import sys
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+RESISTORS = ("rppd", "rhigh", "rsil")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
@@ -50,14 +53,27 @@ def parse_device(line):
             "model": model, "params": params}
 
 
+def shorted_resistor(line):
+    """True for a kit resistor whose two ends are on one net."""
+    words = line.split()
+    nodes = [word for word in words[1:] if "=" not in word]
+    if len(nodes) != 4 or nodes[3] not in RESISTORS:
+        return False
+    return nodes[0] == nodes[1]
+
+
 def merge(lines):
-    """Merged lines, and the counts of transistors read, written and dropped as shorted."""
+    """Merged lines, and the counts of transistors read, written and dropped as shorted, and of
+    shorted resistors dropped."""
     out = []
     groups = {}
-    read = dropped = 0
+    read = dropped = resistors = 0
     for line in lines:
         if not line.startswith(("X", "x")):
             out.append(line)
+            continue
+        if shorted_resistor(line):
+            resistors += 1
             continue
         device = parse_device(line)
         if device is None:
@@ -97,7 +113,7 @@ def merge(lines):
                         f"ps={total['ps']:.6g} pd={total['pd']:.6g}" + (f" {extra}" if extra else ""))
         else:
             text.append(item)
-    return text, read, len(groups), dropped
+    return text, read, len(groups), dropped, resistors
 
 
 def main(argv):
@@ -111,7 +127,7 @@ def main(argv):
             raise NetlistError("continuation lines are not expected in Magic's netlist")
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise NetlistError("no subcircuit")
-        merged, read, written, dropped = merge(lines)
+        merged, read, written, dropped, resistors = merge(lines)
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
@@ -119,7 +135,7 @@ def main(argv):
         print(f"merge_fingers: no transistor in {argv[0]}", file=sys.stderr)
         return 1
     print(f"* {read} extracted fingers merged into {written} devices, {dropped} shorted dummies "
-          f"dropped, by layout/merge_fingers.py")
+          f"dropped, {resistors} shorted dummy resistors dropped, by layout/merge_fingers.py")
     print("\n".join(merged))
     return 0
 

@@ -59,6 +59,18 @@ def test_shorted_dummy_dropped_and_wiring_kept(capsys):
     assert output.out.splitlines()[0].startswith("* 6 extracted fingers merged into 4 devices, 1 shorted")
 
 
+def test_shorted_resistors_dropped_and_counted(capsys):
+    status, output = run(capsys, CASE)
+    assert status == 0
+    assert "X7 " not in output.out
+    assert "X8 " not in output.out
+    assert "X9 tail right gnd rhigh l=24.54u w=0.5u" in output.out
+    assert ", 2 shorted dummy resistors dropped," in output.out.splitlines()[0]
+    resistors = [line for line in output.out.splitlines()
+                 if line.startswith("X") and line.split()[4] in ("rppd", "rhigh")]
+    assert len(resistors) == 2
+
+
 def test_device_order_does_not_matter(capsys, tmp_path):
     lines = CASE.read_text().splitlines()
     reordered = tmp_path / "reordered.spice"
