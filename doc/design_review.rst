@@ -139,6 +139,42 @@ Review of the first circuit and of the plan for the drawn core
      - that row's samples run at fast_hot, the start-up peak's at tt
      - loop_gain_10hz_mismatch and startup_peak_mismatch
 
+Review of the plan for the whole macro
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - the pass device's vias and metal stand in the 20 mA path, about 0.9 Ω a side at 50 vias a level (1.9 Ω at the largest via resistance), and a capacitance-only extraction hides them
+     - medium
+     - vias set from resistance (at least 576 on each via level and 144 TopVia1 a side), the pass device extracted with resistance in its own configuration, and the pin-to-finger resistance carried into the whole regulator as one lumped resistor a side
+     - signoff/pass.toml row pass_pin_drop at every corner (2.45 mV at 20 mA against 5 mV); tests/faults/pass_far_rows_vias.patch, which leaves the three rows farthest from each bus on their Via2 cuts alone, fails it at 6.68 mV; the load step and load train at every corner simulate the lumped resistors
+   * - power-good reads good while VAUX is missing, since a VAUX-powered pull-down is off
+     - high
+     - a pull-down held on from the higher of VIN and VAUX, released only by a VAUX-powered good
+     - comes with the modes (en and pg), which are not built; listed on the pending list
+   * - every collapse of VOUT loses the trim code held by the register on VOUT
+     - high
+     - an internal reset on en rising and from a VOUT-collapse detector, after which the register reloads trim_code from its pins
+     - comes with the modes, which are not built; listed on the pending list
+   * - CI no longer fits a 2-core machine (75 minutes before the rest was drawn, against 100)
+     - medium to high
+     - the block configurations run beside the whole regulator's, the simulated divider carries no dummy resistors, the pass device's merged netlist carries one device and two resistors
+     - the README records one whole .ci/run on the machine's cores and one pinned to two cores
+   * - the routed register is not the netlist that Yosys writes, so the macro's LVS cannot match it
+     - medium
+     - the register's SPICE is written from the flow's final Verilog and serves the regulator, the macro's LVS and the register's transistor-level run
+     - comes with the assembled macro, which is not built; listed on the pending list
+   * - six stacked pass rows with a ring only outside leave the middle fingers about 30 µm from a substrate tie
+     - low
+     - tie strips between the pairs of pass rows
+     - layout_rules row lu_b_pass (zero)
+
 Trimmed error budget
 --------------------
 

@@ -11,7 +11,17 @@ draws the same spread. A dummy with all four terminals on one net carries nothin
 dropped, and so is a resistor with both ends on one net (the dummy units around a resistor
 array, whose ends are tied to gnd). Every other line, the wiring capacitance among them, is kept
 as it is.
+
+    python3 layout/merge_fingers.py build/extracted/divider.spice --lump-to gnd
+
+With --lump-to, every wiring capacitor is folded into one capacitor from each of its nets to the
+net named, a coupling counted in full at both ends. A resistor string's couplings run between
+nodes that move together, and as couplings they made the whole regulator's runs 1.7 times slower
+for a few fF. Folded, each node sees the load it would see if its neighbours stood still, and the
+total is at least Magic's.
 """
+
+import argparse
 
 import re
 import sys
@@ -116,26 +126,58 @@ def merge(lines):
     return text, read, len(groups), dropped, resistors
 
 
+def lump(lines, reference):
+    """Lines with every capacitor folded into one a net to reference, and the count folded."""
+    ports = next((line.split()[2:] for line in lines if line.lower().startswith(".subckt")), [])
+    if reference not in ports:
+        raise NetlistError(f"{reference} is not a port of the subcircuit")
+    totals = {}
+    out = []
+    folded = 0
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].upper().startswith("C"):
+            out.append(line)
+            continue
+        if len(words) != 4:
+            raise NetlistError(f"unreadable capacitor: {line}")
+        farads = value(words[3])
+        for net in words[1:3]:
+            if net != reference:
+                totals[net] = totals.get(net, 0.0) + farads
+        folded += 1
+    end = next((index for index, line in enumerate(out) if line.lower().startswith(".ends")), None)
+    if end is None:
+        raise NetlistError("no .ends")
+    lumped = [f"Cl{index} {net} {reference} {farads:.6g}" for index, (net, farads) in enumerate(totals.items())]
+    return out[:end] + lumped + out[end:], folded
+
+
 def main(argv):
-    if len(argv) != 1:
-        print("usage: merge_fingers.py EXTRACTED.spice", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="merge_fingers.py")
+    parser.add_argument("extracted")
+    parser.add_argument("--lump-to", metavar="NET", help="fold every wiring capacitor to this net")
+    args = parser.parse_args(argv)
     try:
-        with open(argv[0]) as handle:
+        with open(args.extracted) as handle:
             lines = handle.read().splitlines()
         if any(line.startswith("+") for line in lines):
             raise NetlistError("continuation lines are not expected in Magic's netlist")
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise NetlistError("no subcircuit")
+        if not any(line.startswith(("X", "x")) for line in lines):
+            raise NetlistError("no device")
         merged, read, written, dropped, resistors = merge(lines)
+        folded = 0
+        if args.lump_to:
+            merged, folded = lump(merged, args.lump_to)
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
-    if read == 0:
-        print(f"merge_fingers: no transistor in {argv[0]}", file=sys.stderr)
-        return 1
     print(f"* {read} extracted fingers merged into {written} devices, {dropped} shorted dummies "
           f"dropped, {resistors} shorted dummy resistors dropped, by layout/merge_fingers.py")
+    if args.lump_to:
+        print(f"* {folded} wiring capacitors folded to {args.lump_to}")
     print("\n".join(merged))
     return 0
 

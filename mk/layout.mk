@@ -1,10 +1,10 @@
 LAYOUT_DIR := build/layout
-LAYOUT_BLOCKS := ea svsa pushpull pass bias clamp
+LAYOUT_BLOCKS := ea svsa pushpull pass bias clamp comp divider
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 
-# DRAWN CORE
+# DRAWN BLOCKS
 # Each script runs in its own folder, where Magic leaves the generated device cells, and
 # writes BLOCK.gds there. Magic exits 0 after a Tcl error, so the GDS itself is the proof.
 layout: $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds $(LAYOUT_DIR)/$(block).spice)
@@ -23,6 +23,14 @@ $(LAYOUT_DIR)/%.spice: $(LAYOUT_DIR)/%.gds layout/merge_fingers.py circuits/%.sp
 	$(SIGNOFF) extract signoff/$*.toml $* > $(LAYOUT_DIR)/$*/extract.log 2>&1 \
 	  || { echo "layout: signoff extract failed for $* (see $(LAYOUT_DIR)/$*/extract.log)" >&2; exit 1; }
 	$(LOGIC_PYTHON) layout/merge_fingers.py build/extracted/$*.spice > $@.tmp
+	mv $@.tmp $@
+
+# The divider's wiring capacitors are folded to gnd, a coupling counted at both of its ends: its
+# string couplings made every whole-regulator run 1.7 times slower as couplings
+$(LAYOUT_DIR)/divider.spice: $(LAYOUT_DIR)/divider.gds layout/merge_fingers.py circuits/divider.spice signoff/divider.toml
+	$(SIGNOFF) extract signoff/divider.toml divider > $(LAYOUT_DIR)/divider/extract.log 2>&1 \
+	  || { echo "layout: signoff extract failed for divider (see $(LAYOUT_DIR)/divider/extract.log)" >&2; exit 1; }
+	$(LOGIC_PYTHON) layout/merge_fingers.py build/extracted/divider.spice --lump-to gnd > $@.tmp
 	mv $@.tmp $@
 
 # The pass device is extracted twice: with resistance for its lumped pin-to-finger resistors, and

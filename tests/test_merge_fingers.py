@@ -108,8 +108,62 @@ def test_missing_area_fails(capsys, tmp_path):
     assert status == 1
 
 
-def test_no_transistor_fails(capsys, tmp_path):
+def test_no_device_fails(capsys, tmp_path):
     path = tmp_path / "empty.spice"
     path.write_text(".subckt pair a b\nCw0 a b 1f\n.ends pair\n")
     status, _ = run(capsys, path)
     assert status == 1
+
+
+def test_passive_block_kept(capsys, tmp_path):
+    path = tmp_path / "passive.spice"
+    path.write_text(".subckt rc a gnd\nX0 a m gnd rppd w=1u l=19u\nX1 m gnd cap_cmim w=20u l=20u\n"
+                    "X2 gnd gnd gnd rppd w=1u l=19u\nCw0 a gnd 2f\n.ends rc\n")
+    status, output = run(capsys, path)
+    assert status == 0
+    assert "X0 a m gnd rppd" in output.out and "X1 m gnd cap_cmim" in output.out
+    assert "X2 " not in output.out
+
+
+def lumped(output):
+    found = {}
+    for line in output.splitlines():
+        if line.startswith("Cl"):
+            words = line.split()
+            found[words[1]] = (words[2], float(words[3]))
+    return found
+
+
+def test_lump_folds_couplings_to_both_ends(capsys):
+    status = merge_fingers.main([str(CASE), "--lump-to", "gnd"])
+    output = capsys.readouterr().out
+    assert status == 0
+    found = lumped(output)
+    # Cw0 left-right 4.3 fF reaches both ends in full; Cw1 tail-gnd stays on tail alone
+    assert found["left"] == ("gnd", pytest.approx(4.3e-15))
+    assert found["right"] == ("gnd", pytest.approx(4.3e-15))
+    assert found["tail"] == ("gnd", pytest.approx(1.2e-15))
+    assert "gnd" not in found
+    assert "Cw0" not in output and "Cw1" not in output
+    assert output.splitlines()[-1] == ".ends pair"
+
+
+def test_lump_sums_in_either_order(capsys, tmp_path):
+    path = tmp_path / "two.spice"
+    body = ["X0 a b gnd rppd w=1u l=1u", "Cw0 a b 2f", "Cw1 a gnd 1f", "Cw2 b a 0.5f"]
+    for order in (body, body[::-1]):
+        path.write_text(".subckt two a b gnd\n" + "\n".join(order) + "\n.ends two\n")
+        assert merge_fingers.main([str(path), "--lump-to", "gnd"]) == 0
+        found = lumped(capsys.readouterr().out)
+        assert found["a"][1] == pytest.approx(3.5e-15)
+        assert found["b"][1] == pytest.approx(2.5e-15)
+
+
+def test_lump_to_unknown_net_fails(capsys):
+    assert merge_fingers.main([str(CASE), "--lump-to", "vss"]) == 1
+
+
+def test_lump_garbled_capacitor_fails(capsys, tmp_path):
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt two a b gnd\nX0 a b gnd rppd w=1u l=1u\nCw0 a b 2ff\n.ends two\n")
+    assert merge_fingers.main([str(path), "--lump-to", "gnd"]) == 1
