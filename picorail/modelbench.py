@@ -405,18 +405,32 @@ def divider_form(netlist_text):
         tokens = line.split()
         if tokens[0][0].lower() != "x" or len(tokens) < 5 or tokens[4].lower() not in ("rppd", "rhigh"):
             continue
-        high, low = tokens[1], tokens[2]
-        if "fb" in (high, low):
+        ends = tokens[1], tokens[2]
+        if "fb" in ends:
             continue  # the keeper
         values = dict((key.lower(), value) for key, value in PARAMETER.findall(" ".join(tokens[5:])))
         width, length = spice_number(values["w"]), spice_number(values["l"])
-        edges.setdefault(low, []).append((high, width, length))
-    units, node, taps = [], "gnd", {}
+        for node, other in (ends, ends[::-1]):
+            edges.setdefault(node, []).append((other, width, length))
+
+    # An extraction turns resistors at random and draws the keeper in segments, so the string is
+    # walked as an undirected chain once the keeper's segments, cut at fb, are pruned from tap16.
+    dangling = [node for node, step in edges.items() if len(step) == 1 and node not in ("gnd", "vsense")]
+    while dangling:
+        node = dangling.pop()
+        for other, _, _ in edges.pop(node, []):
+            edges[other] = [edge for edge in edges[other] if edge[0] != node]
+            if len(edges[other]) == 1 and other not in ("gnd", "vsense"):
+                dangling.append(other)
+
+    units, previous, node, taps = [], None, "gnd", {}
     while node != "vsense":
         step = edges.get(node, [])
-        if len(step) != 1:
+        onward = [edge for edge in step if edge[0] != previous]
+        if len(step) != (1 if previous is None else 2) or len(onward) != 1:
             raise BenchError(f"the divider string branches or stops at {node}")
-        node, width, length = step[0]
+        previous = node
+        node, width, length = onward[0]
         units.append((width, length))
         match = re.fullmatch(r"tap(\d+)", node)
         if match:

@@ -101,6 +101,36 @@ def test_divider_form_sees_a_narrow_unit():
     assert resistance[383] == pytest.approx(0.5)
 
 
+def test_divider_form_of_an_extracted_string():
+    # Magic writes a resistor's ends in either order, the keeper in segments and nets named by place
+    lines = []
+    for line in (REPOSITORY / "circuits" / "divider.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("XR") and words[0] != "XRK" and int(words[0][2:]) % 3 == 0:
+            words[1], words[2] = words[2], words[1]
+            line = " ".join(words)
+        if words and words[0] == "XRK":
+            line = ("XK0 tap16 k1 gnd rhigh w=0.5u l=123u b=0\nXK1 k2 k1 gnd rhigh w=0.5u l=123u b=0\n"
+                    "XK2 k2 fb gnd rhigh w=0.5u l=122u b=0")
+        lines.append(line)
+    resistance, area, taps = modelbench.divider_form("\n".join(lines))
+    assert resistance.size == 456
+    assert list(taps) == [396 - code for code in range(32)]
+    narrow = "\n".join(lines).replace("tap12 tap11 gnd rppd w=1u", "tap12 tap11 gnd rppd w=0.5u")
+    assert narrow != "\n".join(lines)
+    resistance, _, _ = modelbench.divider_form(narrow)
+    assert resistance[384] == pytest.approx(1.0)
+    assert resistance[383] == pytest.approx(0.5)
+
+
+def test_divider_form_of_a_branched_string_fails():
+    text = (REPOSITORY / "circuits" / "divider.spice").read_text()
+    text = text.replace("XR200 s201 s200 gnd rppd w=1u l=0.5u b=0",
+                        "XR200 s201 s200 gnd rppd w=1u l=0.5u b=0\nXR999 s201 s150 gnd rppd w=1u l=0.5u b=0")
+    with pytest.raises(modelbench.BenchError, match="branches or stops"):
+        modelbench.divider_form(text)
+
+
 def test_divider_form_of_a_broken_string_fails():
     text = (REPOSITORY / "circuits" / "divider.spice").read_text()
     with pytest.raises(modelbench.BenchError, match="branches or stops"):

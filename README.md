@@ -74,17 +74,22 @@ The rest of the spike path's rows (SVSA gain, transconductance, gp and gn swing 
 
 What is not met is listed in signoff/pending, which CI prints: the push-pull's pull-down peak at fast_hot, the spike path's 5 ns delay budget, and two figures at one crossing (the pull-down peak again, and the EA's open-loop gate, which reads the clamp there).
 
-## Drawn core
+## Drawn blocks
 
-The EA, the SVSA and the push-pull stage are drawn by short Magic scripts in layout/ from the kit's device generators (`make layout`), with a common-centroid EA input pair, interdigitated mirrors and cascodes with end dummies, a common-centroid SVSA pair and push-pull mirrors built from one unit size. Each block has its own configuration (signoff/ea.toml, svsa.toml, pushpull.toml), which holds its DRC (the kit's KLayout deck, zero errors), its LVS against the schematic (Magic and netgen, matched) and one row on its block bench, and every configuration passes. The whole regulator simulates Magic's extraction with all its wiring capacitance, after layout/merge_fingers.py has joined each device's fingers back into one multi-finger transistor, which halves the simulation time and moved the tt load step by 0.4 mV. layout/rules.py measures LU.b and the wide-metal spacing rules on the three blocks, and picorail.gate_nets counts the junctions on gp and gn in the extracted push-pull. A planted layout slip (a drain via of the EA's input pair left out) is caught by the EA's LVS.
+Every analog block is drawn by a short Magic script in layout/ from the kit's device generators (`make layout`), and every script sources layout/draw.tcl for its set-up and its rectangle and via helpers. The EA has a common-centroid input pair and interdigitated mirrors and cascodes with end dummies, the SVSA a common-centroid pair, and the push-pull and bias mirrors are built from one unit size. The pass device is six rows of 75 fingers with its vias set from resistance, the divider 456 identical units inside a ring of dummies with its turns and taps in metal, and the clamp's replica is one finger of the pass device's own geometry. Each block has its own configuration (signoff/BLOCK.toml), which holds its DRC (the kit's KLayout deck, zero errors), its LVS against the schematic (Magic and netgen, matched) and one row on its block bench. The whole regulator simulates all eight extractions with their wiring capacitance, after layout/merge_fingers.py has joined each device's fingers back into one multi-finger transistor. The pass device is also extracted with resistance, and the whole regulator carries that resistance as one lumped resistor a side. The divider's wiring capacitors are folded to gnd per net, since as couplings between string nodes they made every run 1.7 times slower. layout/rules.py measures LU.b and the wide-metal spacing rules on all eight blocks, and picorail.gate_nets counts the junctions on gp and gn in the extracted push-pull. Two planted layout slips are caught by LVS: a drain via of the EA's input pair left out, and a divider unit drawn at half width. A third, the pass device's farthest rows left without their vias to the buses, fails the pass device's drop row.
 
-| Block | Size | Picture |
-|---|---|---|
-| EA | 58.7 × 65.2 µm | doc/layout_ea.png |
-| SVSA | 128.8 × 149.0 µm | doc/layout_svsa.png |
-| push-pull | 95.0 × 124.9 µm | doc/layout_pushpull.png |
+| Block | Size | Area | Own row, tt / slow_cold / fast_hot | Picture |
+|---|---|---|---|---|
+| EA | 58.7 × 65.2 µm | 3827 µm² | output headroom ≥ 0.1 V | doc/layout_ea.png |
+| SVSA | 128.8 × 149.0 µm | 19191 µm² | gain at 10 MHz ≥ 8 | doc/layout_svsa.png |
+| push-pull | 95.0 × 124.9 µm | 11866 µm² | NMOS idle ≤ 0.15 µA | doc/layout_pushpull.png |
+| pass | 67.3 × 82.2 µm | 5528 µm² | pin to farthest finger at 20 mA ≤ 5 mV: 2.45 / 2.45 / 2.45 mV | doc/layout_pass.png |
+| comp | 69.1 × 60.7 µm | 4192 µm² | zero 4 to 9 MHz: 6.39 / 5.32 / 7.74 MHz | doc/layout_comp.png |
+| clamp | 52.6 × 47.9 µm | 2521 µm² | knee less the 20 mA pass VGS, 0.3 to 0.6 V: 0.496 / 0.394 / 0.404 V | doc/layout_clamp.png |
+| bias | 64.9 × 31.8 µm | 2066 µm² | SVSA bias current 1.9 to 2.1 µA: 2.053 / 2.043 / 2.060 µA | doc/layout_bias.png |
+| divider | 72.0 × 72.7 µm | 5231 µm² | smallest / largest trim step, 0.2 to 0.3%: 0.2423 / 0.2424 / 0.2419% and 0.2823 / 0.2827 / 0.2814% | doc/layout_divider.png |
 
-The pictures are made by `make layout-plots`. What moved between schematic and extraction, and why, is in doc/design_notes.md (drawn core).
+The blocks come to 0.0544 mm² before they are assembled. The resistance extraction uses one set of sheet and via resistances at every corner, so the pass device's drop reads the same at all three; that is listed, with the via count against the process specification's largest via resistances (0.21 Ω to the farthest finger, 4.2 mV at 20 mA) as the check that stands in. The pictures are made by `make layout-plots`. What moved between schematic and extraction, and why, is in doc/design_notes.md (drawn core, the rest drawn).
 
 ## Model and datasheet
 

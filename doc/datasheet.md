@@ -2,7 +2,19 @@
 
 picorail is a capacitor-less low-dropout regulator for IHP SG13G2 that gives a PLL a quiet, trimmed 1.2 V rail from a 1.45 to 1.65 V input. An sg13_hv NMOS source follower carries the load current. Its gate is driven from a 3.0 to 3.6 V auxiliary rail by a folded-cascode error amplifier, and a spike-voltage-sampling path lifts or pulls the gate within nanoseconds of a load edge. The output needs no external capacitor. It holds a 50 pF on-chip load through steps between 0.1 and 20 mA with 100 ns edges. A 5-bit divider trims VOUT over ±4% in 0.26% steps, and a register of the kit's standard cells, supplied from VOUT, holds the code.
 
-The error amplifier, the sampling amplifier and the push-pull stage are drawn and extracted. The pass device, the divider, the compensation, the clamp, the bias and the register are schematics with junction areas and estimated wire loads, so the macro as a whole is not drawn yet.
+Every analog block is drawn and extracted, and every figure below from the whole regulator is simulated on the eight extractions. The blocks are not assembled into one macro yet, so the wires between them are still estimates, and the register is the netlist that Yosys writes.
+
+| Block | Size | Area |
+|---|---|---|
+| error amplifier | 58.7 × 65.2 µm | 3827 µm² |
+| sampling amplifier (SVSA) | 128.8 × 149.0 µm | 19191 µm² |
+| push-pull stage | 95.0 × 124.9 µm | 11866 µm² |
+| pass device | 67.3 × 82.2 µm | 5528 µm² |
+| compensation | 69.1 × 60.7 µm | 4192 µm² |
+| clamp | 52.6 × 47.9 µm | 2521 µm² |
+| bias | 64.9 × 31.8 µm | 2066 µm² |
+| divider | 72.0 × 72.7 µm | 5231 µm² |
+| all eight, before assembly | | 0.0544 mm² |
 
 ## Pins
 

@@ -40,7 +40,7 @@ Each entry is a failure met while the regulator was brought up, its cause and th
 
 The clamp is a PMOS (XMC) from the pass gate to vout whose gate sits one diode (XMD) below a knee node. The knee is a replica of the pass device (XMR, at a quarter of its 25 mA density) plus an offset resistor, so the gate can never rise more than about the knee above vout. A dropout sense (XMQ) shares the replica's gate with its source on vin. While VIN sits at VOUT, because VIN is absent or VOUT is following it up, XMQ takes the replica's current, the offset collapses and the clamp holds the pass VGS near its 0.1 mA value. Once VIN is a few tenths of a volt above VOUT, XMQ lets go and the knee returns to 0.56 V above the 20 mA VGS, where the clamp takes nothing from the EA.
 
-Operating point of the present clamp, from `op` in the loop bench (0.1 and 20 mA) and from the start-up bench at 1 µs ramps with VAUX up and VIN still at 0, schematic:
+Operating point of the clamp before it was drawn (replica 2.16 µm, offset 460 µm, XMQ 48 µm), from `op` in the loop bench (0.1 and 20 mA) and from the start-up bench at 1 µs ramps with VAUX up and VIN still at 0, schematic:
 
 | Quantity | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -162,6 +162,33 @@ gp and gn touch only the output devices' gates, the MIM top plates and the resis
 
 - **Droop up by 6 to 7 mV.** In the fast_hot load step gp falls 90 mV by 4 ns and 456 mV by 8 ns on the extracted core, against 113 and 537 mV on the schematic, and the gate's first rise comes 0.6 ns later. The slope stage drives gp through C1F from fast, and fast now carries 53 fF of wiring (43 fF in the SVSA, 10 fF in the push-pull) where the schematic had a 5 fF estimate, so part of the stage's swing is lost before C1F. The droop still keeps 24 mV from its limit at fast_hot, so nothing was resized. The SVSA gain fell for the same reason on mirror and out.
 - **Pull-down peak up, pull-up peak at fast_hot down.** The first comes from the peak-limit fingering above. The second follows the lower SVSA swing. The pull-down peak at fast_hot stays listed.
+
+## The rest drawn
+
+The pass device, the compensation, the clamp, the bias and the divider are drawn by layout/pass.tcl, comp.tcl, clamp.tcl, bias.tcl and divider.tcl, like the core, and every block script now sources layout/draw.tcl for its set-up and its rectangle and via helpers. Moving the core's own copies of those helpers into that file changed nothing drawn: an XOR of every layer of the flattened ea, svsa and pushpull GDS against a build of the commit before was empty, and the three merged netlists were byte-identical (signoff extract matched each layout again on the way). Each new block has its own configuration with DRC, LVS and one row on its block bench, and picorail.toml simulates all eight extractions in every bench.
+
+| Block | Size (µm) | Drawn as | Own row |
+|---|---|---|---|
+| pass | 67.3 × 82.2 | six rows of one 75-finger generator cell (10 µm, L 0.45 µm), rows paired on shared gate-contact lines, substrate ties between the pairs and a ring outside, source and drain columns on Metal1 and Metal2 rails, 16 straps with via stacks to a TopMetal1 comb, vin bus on the top edge and vout bus on the bottom edge | pass_pin_drop, 2.45 mV at every corner against 5 mV |
+| comp | 69.1 × 60.7 | Rz one straight 19 µm rppd between two dummies, Cz four 28.85 µm MIM units on one gnd bottom plate | comp_zero, 6.39 / 5.32 / 7.74 MHz against 4 to 9 MHz |
+| clamp | 52.6 × 47.9 | the replica as one 10 µm finger between the halves of XMQ with end dummies, XMC, XMD and XMI1 in their own wells, ROFF as 20 segments of 25.5 µm | clamp_knee_margin, 0.496 / 0.394 / 0.404 V against 0.3 to 0.6 V |
+| bias | 64.9 × 31.8 | every NMOS from 2/4 µm units, the ibias mirror two units a cell around shared sources with the input diode in the middle and end dummies, XMN6 eight units in series, XMN2 four in parallel | bias_sv_current, 2.053 / 2.043 / 2.060 µA against 1.9 to 2.1 µA |
+| divider | 72.0 × 72.7 | 456 units at 1.6 × 1.9 µm pitch in 15 rows inside a ring of 105 dummy units on gnd, turns as Metal1 jumpers, taps on Metal2 from one side at the level-0 switch pitch, the tree mux in one vsense well above, the rhigh keeper as 15 segments beside it | divider_step_min_drawn and divider_step_max_drawn, 0.2419 and 0.2827% at their worst corners against 0.2 and 0.3% |
+
+Row figures are tt / slow_cold / fast_hot from each block's own `signoff run signoff/BLOCK.toml`.
+
+The pass device's vias are set from resistance. Per side there are 6612 contacts, 684 Via1, 576 each of Via2 to Via4 and 144 TopVia1, about 0.165 Ω of cuts at the process specification's largest via resistances and 0.21 Ω to the farthest finger with the metal, against 0.25 Ω. The worst cut carries about a tenth of its current-density limit (a TopVia1 at 0.14 mA against 1.4 mA). The whole regulator simulates one merged device of 450 fingers with Magic's capacitance extraction and one lumped resistor a side, 0.113 Ω on vin and 0.108 Ω on vout. layout/pass_lumped.py takes them from the resistance extraction by solving its network with 20 mA shared equally by the fingers. It uses the mean finger drop, since with the fingers in parallel the mean is what moves the merged device's operating point, where the farthest finger drops 0.1225 and 0.1179 Ω. signoff accepts that netlist as the pass device's `extracted` netlist (1 device and 4 ports match, 1107 fF and 2 resistors of wiring). The gate rail carries 530 fF in the extraction against the 100 fF estimate that covered it, so the gate's wire estimate between blocks in circuits/picorail.spice is now 50 fF.
+
+- **The pass bench's gate servo found a false operating point.** An unbounded servo gain of 1000 put the gate at 368 V and vout at 0.83 V. A tanh-bounded servo holds the gate between 1.3 and 3.3 V.
+- **Finger labels are lost in the resistance extraction.** A label on the farthest finger's drain or source is on the vin or vout net, and Magic keeps one label a net. benches/pass_drop.py reads the lowest vin piece and the highest vout piece of the solved network instead, which are the farthest finger's drain and source because current enters each net only at its pin.
+- **The resistance extraction has no corner.** It uses one set of sheet and via resistances, so pass_pin_drop reads the same at every corner. It is listed with the via count as the check that stands in.
+- **Cz cannot be one square.** The kit's MIM generator stops at 30 µm, so Cz is four 28.85 µm units.
+- **XMP4's gate strap against the well tie.** The 2.4 µm channel put the strap 0.06 µm from the top well tie (M1.b, M1.e), and the tie moved up 0.4 µm. XMP4 keeps its own size, since a W/L of 0.8 from units would take 40 of them and it is matched to no other device.
+- **XMN6 as one long device.** The single 1/16 µm device sank 0.227 to 0.245 µA over the corners. Eight 2/4 µm units in series sink 0.255 to 0.256 µA, nearer the 0.25 µA the spike block bench assumes, which raised the push-pull bias by 4 to 13%. The idle rows stay met (spike_block at fast_hot 0.082 and 0.075 µA).
+- **The 10 µm replica lowered the knee.** With ROFF unchanged the knee fell by 48 mV at tt, 12 mV at slow_cold and 70 mV at fast_hot, because the replica runs at a quarter of the density of the 2.16 µm finger. ROFF went from 460 to 510 µm to restore the fast_hot knee, where the start-up peak and the 10 Hz loop gain are tightest. Scaling XMQ with the replica (220 µm) lowered the hold with VIN absent by about 60 mV, and ten 10 µm fingers bring it within 5 mV of its old value at every corner. The knee at 1 µA of clamp current is now 1.509, 1.503 and 1.321 V at tt, slow_cold and fast_hot (1.484, 1.493 and 1.321 V before). The wider replica did not narrow the knee's spread: its sigma over 20 samples at fast_hot is 18.1 mV against 17.9 mV, so the spread comes from the other devices.
+- **LVS compares resistor widths.** A divider unit drawn at half width in the layout alone fails LVS, so that slip is the divider's own layout fault (tests/faults/divider_unit_drawn_half_width.patch, caught by LVS). The fault that must move model_step_max draws the unit at half width in the divider's script, its SPICE and its layout script together, as a designer who resized the unit everywhere would, so LVS matches and only the step figures catch it (0.507% at tt in the divider block bench).
+- **The divider's couplings slowed every run.** Its extraction holds 4752 wiring capacitors, 2623 of them between string nodes. The divider block bench took 170 to 190 s a corner against 35 s on the schematic, and the whole-regulator dc bench at tt 38.7 s against 22.1 s. With the string couplings split to gnd it took 27.5 s, and with every capacitor folded into one a net to gnd, each coupling counted at both ends, 23.3 s. The string's nodes move together, so a coupling between them carries almost no current, and folded each node sees the load it would see if its neighbours stood still. `merge_fingers.py --lump-to gnd` folds them for the divider's simulated netlist, and the divider's own configuration signs off on Magic's netlist as it is.
+- **make deleted the divider's GDS.** Built alone through the pattern rules, the GDS was an intermediate file and make removed it after the netlist. Every block is now named in LAYOUT_BLOCKS.
 
 ## Model
 
