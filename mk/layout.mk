@@ -28,7 +28,7 @@ $(LAYOUT_DIR)/%.spice: $(LAYOUT_DIR)/%.gds layout/merge_fingers.py circuits/%.sp
 # The divider's wiring capacitors are folded to gnd, a coupling counted at both of its ends: its
 # string couplings made every whole-regulator run 1.7 times slower as couplings
 $(LAYOUT_DIR)/divider.spice: $(LAYOUT_DIR)/divider.gds layout/merge_fingers.py circuits/divider.spice signoff/divider.toml
-	$(SIGNOFF) extract signoff/divider.toml divider > $(LAYOUT_DIR)/divider/extract.log 2>&1 \
+	$(SIGNOFF) extract signoff/divider.toml divider -D netlist= > $(LAYOUT_DIR)/divider/extract.log 2>&1 \
 	  || { echo "layout: signoff extract failed for divider (see $(LAYOUT_DIR)/divider/extract.log)" >&2; exit 1; }
 	$(LOGIC_PYTHON) layout/merge_fingers.py build/extracted/divider.spice --lump-to gnd > $@.tmp
 	mv $@.tmp $@

@@ -76,7 +76,7 @@ What is not met is listed in signoff/pending, which CI prints: the push-pull's p
 
 ## Drawn blocks
 
-Every analog block is drawn by a short Magic script in layout/ from the kit's device generators (`make layout`), and every script sources layout/draw.tcl for its set-up and its rectangle and via helpers. The EA has a common-centroid input pair and interdigitated mirrors and cascodes with end dummies, the SVSA a common-centroid pair, and the push-pull and bias mirrors are built from one unit size. The pass device is six rows of 75 fingers with its vias set from resistance, the divider 456 identical units inside a ring of dummies with its turns and taps in metal, and the clamp's replica is one finger of the pass device's own geometry. Each block has its own configuration (signoff/BLOCK.toml), which holds its DRC (the kit's KLayout deck, zero errors), its LVS against the schematic (Magic and netgen, matched) and one row on its block bench. The whole regulator simulates all eight extractions with their wiring capacitance, after layout/merge_fingers.py has joined each device's fingers back into one multi-finger transistor. The pass device is also extracted with resistance, and the whole regulator carries that resistance as one lumped resistor a side. The divider's wiring capacitors are folded to gnd per net, since as couplings between string nodes they made every run 1.7 times slower. layout/rules.py measures LU.b and the wide-metal spacing rules on all eight blocks, and picorail.gate_nets counts the junctions on gp and gn in the extracted push-pull. Two planted layout slips are caught by LVS: a drain via of the EA's input pair left out, and a divider unit drawn at half width. A third, the pass device's farthest rows left without their vias to the buses, fails the pass device's drop row.
+Every analog block is drawn by a short Magic script in layout/ from the kit's device generators (`make layout`), and every script sources layout/draw.tcl for its set-up and its rectangle and via helpers. The EA has a common-centroid input pair and interdigitated mirrors and cascodes with end dummies, the SVSA a common-centroid pair, and the push-pull and bias mirrors are built from one unit size. The pass device is six rows of 75 fingers with its vias set from resistance, the divider 456 identical units inside a ring of dummies with its turns and taps in metal, and the clamp's replica is one finger of the pass device's own geometry. Each block has its own configuration (signoff/BLOCK.toml), which holds its DRC (the kit's KLayout deck, zero errors), its LVS against the schematic (Magic and netgen, matched) and one row on its block bench. The whole regulator simulates all eight extractions with their wiring capacitance, after layout/merge_fingers.py has joined each device's fingers back into one multi-finger transistor. The pass device is also extracted with resistance, and the whole regulator carries that resistance as one lumped resistor a side. The divider's wiring capacitors are folded to gnd per net, in the whole regulator and in the divider's own configuration, since as couplings between string nodes they made every run 1.7 times slower. layout/rules.py measures LU.b and the wide-metal spacing rules on all eight blocks, and picorail.gate_nets counts the junctions on gp and gn in the extracted push-pull. Two planted layout slips are caught by LVS: a drain via of the EA's input pair left out, and a divider unit drawn at half width. A third, the pass device's farthest rows left without their vias to the buses, fails the pass device's drop row.
 
 | Block | Size | Area | Own row, tt / slow_cold / fast_hot | Picture |
 |---|---|---|---|---|
