@@ -26,53 +26,55 @@ The SVSA has two stages on the sense line. Its level stage compares vsense with 
 
 ## Results
 
-Every figure below is from `signoff run signoff/picorail.toml` in a whole CI run (`bash .ci/run` with an empty HOME on a clean clone of commit c8901a6, 2026-12-24, 1475 s on 8 cores, SIGNOFF OPEN), with the EA, the SVSA and the push-pull stage simulated from their extracted layouts at every corner and the other blocks from their schematics with junction areas and estimated wire loads. Where a figure moved by 1% or more from the schematic, the schematic's figure from the CI run of commit 2f4bf49 follows in parentheses. The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner, and the mismatch rows are at the corner named. A different netlist draws different mismatch, so those rows move by chance as well.
+Every figure below is from `signoff run signoff/picorail.toml` in a whole CI run (`taskset -c 2-7 bash .ci/run` with an empty HOME on a clean clone of commit e4117cd, 2026-12-25, SIGNOFF OPEN), with all eight analog blocks simulated from their extracted layouts at every corner: the pass device with its lumped pin-to-finger resistors, the divider with its wiring capacitors folded to gnd, the register from the Yosys netlist, and the wires between blocks as estimates. Where a figure moved by 1% or more, the figure of the CI run of commit c8901a6 follows in parentheses, in which the EA, the SVSA and the push-pull stage were extracted and the other blocks were schematics with junction areas and estimated wire loads. The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner, and the mismatch rows are at the corner named. A different netlist draws different mismatch, so those rows move by chance as well.
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | VOUT at reset code, 0.1 mA / 20 mA | 1.164 to 1.236 V (tt 1.188 to 1.212 V) | 1.2001 / 1.2000 V | 1.1999 / 1.1999 V | 1.2002 / 1.2001 V |
-| droop, 0.1 to 20 mA in 100 ns | ≤ 150 mV | 95.9 mV (89.2) | 83.7 mV (77.3) | 125.5 mV (118.3) |
-| overshoot, 20 to 0.1 mA | ≤ 150 mV | 70.3 mV (69.0) | 54.7 mV (54.0) | 119.0 mV (120.2) |
-| droop / overshoot, 8 mismatch samples | ≤ 150 mV (own rows) | 96.4 / 74.2 mV (90.0 / 72.8) | | |
-| droop / overshoot, ten edges at 1 MHz | ≤ 150 mV (own rows) | 95.9 / 64.0 mV (89.2 / 63.2) | 83.7 / 47.8 mV (77.3 / 47.6) | 125.5 / 124.3 mV (118.3 / 130.6) |
-| recovery to 10 mV, rising edge | ≤ 1000 ns | 333 ns (328) | 307 ns (303) | 373 ns (368) |
-| recovery to 10 mV, falling edge | ≤ 1000 ns | 137 ns (139) | 151 ns (128) | 198 ns (204) |
-| recovery, falling edge, VAUX 3.6 V | ≤ 1000 ns (own row) | | 128 ns (186) | |
-| phase margin, 0.1 mA / 20 mA | ≥ 45° | 74.7° / 95.2° | 76.5° / 97.8° | 72.9° / 91.9° |
-| loop gain at 10 Hz, worst load | ≥ 60 dB (own row) | 70.4 dB | 69.4 dB | 71.9 dB |
-| loop gain at 10 Hz, 20 mA, 20 mismatch samples | ≥ 60 dB (own row) | | | 70.7 dB (71.1) |
+| droop, 0.1 to 20 mA in 100 ns | ≤ 150 mV | 95.1 mV | 82.9 mV (83.7) | 124.9 mV |
+| overshoot, 20 to 0.1 mA | ≤ 150 mV | 70.5 mV | 54.7 mV | 120.1 mV |
+| droop / overshoot, 8 mismatch samples | ≤ 150 mV (own rows) | 96.7 / 74.4 mV | | |
+| droop / overshoot, ten edges at 1 MHz | ≤ 150 mV (own rows) | 95.1 / 63.7 mV | 82.8 / 47.5 mV (83.7 / 47.8) | 124.9 / 125.4 mV |
+| recovery to 10 mV, rising edge | ≤ 1000 ns | 343 ns (333) | 322 ns (307) | 378 ns (373) |
+| recovery to 10 mV, falling edge | ≤ 1000 ns | 138 ns | 152 ns | 199 ns |
+| recovery, falling edge, VAUX 3.6 V | ≤ 1000 ns (own row) | | 148 ns (128) | |
+| phase margin, 0.1 mA / 20 mA | ≥ 45° | 73.0° / 93.5° (74.7° / 95.2°) | 74.2° / 95.9° (76.5° / 97.8°) | 71.6° / 90.5° (72.9° / 91.9°) |
+| loop gain at 10 Hz, worst load | ≥ 60 dB (own row) | 69.8 dB | 68.5 dB (69.4) | 71.7 dB |
+| loop gain at 10 Hz, 20 mA, 20 mismatch samples | ≥ 60 dB (own row) | | | 70.0 dB |
 | output noise, 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms (stretch 40) | 33.5 µVrms | 30.4 µVrms | 39.0 µVrms |
-| PSR at 1 kHz, 1.45 V, 20 mA | ≥ 40 dB | 81.3 dB | 82.7 dB | 75.1 dB |
-| PSR at 100 kHz, 1.45 V, 20 mA | stretch ≥ 25 dB | 41.5 dB | 42.9 dB | 38.6 dB |
-| quiescent current, both rails, 0.1 mA | ≤ 250 µA | 182.3 µA | not required | not required |
-| error after trim | ≤ 0.5% | 0.176% (0.139) | 0.189% (0.166) | 0.177% (0.135) |
-| error before trim, reported only | none | 0.243% (0.316) | 0.275% (0.302) | 0.284% (0.312) |
-| start-up peak, 10 µs ramps, VIN first / VAUX first | ≤ 1.32 V | 1.201 / 1.204 V | 1.201 / 1.204 V | 1.201 / 1.204 V |
-| start-up peak, 1 µs ramps, VIN first / VAUX first | ≤ 1.32 V (own row) | 1.209 / 1.221 V | 1.206 / 1.214 V | 1.202 / 1.230 V |
-| start-up peak, VIN first, 20 mA load, 1 µs / 10 µs ramps | ≤ 1.32 V (own row) | 1.208 / 1.201 V | 1.206 / 1.201 V | 1.201 / 1.201 V |
-| start-up peak, VAUX first, register at code 31 | ≤ 1.32 V (own row) | | | 1.253 V |
-| start-up peak, VAUX first, 12 mismatch samples | ≤ 1.32 V (own row) | 1.209 V (1.206) | | |
+| PSR at 1 kHz, 1.45 V, 20 mA | ≥ 40 dB | 81.3 dB | 82.6 dB | 77.6 dB (75.1) |
+| PSR at 100 kHz, 1.45 V, 20 mA | stretch ≥ 25 dB | 41.5 dB | 42.8 dB | 38.6 dB |
+| quiescent current, both rails, 0.1 mA | ≤ 250 µA | 182.4 µA | not required | not required |
+| error after trim | ≤ 0.5% | 0.143% (0.176) | 0.145% (0.189) | 0.147% (0.177) |
+| error before trim, reported only | none | 0.269% (0.243) | 0.267% (0.275) | 0.261% (0.284) |
+| start-up peak, 10 µs ramps, VIN first / VAUX first | ≤ 1.32 V | 1.201 / 1.205 V | 1.201 / 1.205 V | 1.201 / 1.205 V |
+| start-up peak, 1 µs ramps, VIN first / VAUX first | ≤ 1.32 V (own row) | 1.209 / 1.223 V | 1.211 / 1.214 V | 1.202 / 1.236 V |
+| start-up peak, VIN first, 20 mA load, 1 µs / 10 µs ramps | ≤ 1.32 V (own row) | 1.208 / 1.201 V | 1.210 / 1.201 V | 1.201 / 1.201 V |
+| start-up peak, VAUX first, register at code 31 | ≤ 1.32 V (own row) | | | 1.254 V |
+| start-up peak, VAUX first, 12 mismatch samples | ≤ 1.32 V (own row) | 1.206 V | | |
 | start-up settling, 20 to 40 µs after the later ramp | ≤ 1% | 0% | 0% | 0% |
 | VOUT 40 µs after the later ramp, every ramp and load | 1.164 to 1.236 V (own rows) | 1.200 V | 1.200 V | 1.200 V |
 | pass VGS and VGD peak in start-up | ≤ 3.3 V (own rows) | 0.87 V | 0.97 V | 0.74 V |
-| VOUT after a VIN dropout and reload | ≤ 0.05% (own row) | 0.006% (0.005) | 0.008% (0.007) | 0.004% (0.003) |
+| VOUT after a VIN dropout and reload | ≤ 0.05% (own row) | 0.006% | 0.009% (0.008) | 0.004% |
 | trim span, code 0 / code 31 against code 16 | ±4% | −4.03 / +4.09% | −4.03 / +4.09% | −4.02 / +4.08% |
 | trim step, smallest / largest | 0.2 to 0.3% (own rows) | 0.242 / 0.282% | 0.242 / 0.283% | 0.242 / 0.281% |
-| highest pass gate from the EA, loop open | ≥ 2.55 V (own row) | 2.64 V | 2.63 V | 2.62 V |
-| EA output headroom at the 20 mA gate | ≥ 0.1 V (own rows) | 0.436 V | 0.299 V (0.210 V at 110 °C) | 0.521 V |
-| push-pull idle current, PMOS / NMOS side | ≤ 0.15 µA (own rows) | 0.078 / 0.085 µA (0.076 / 0.081) | 0.068 / 0.092 µA (0.066 / 0.088) | 0.082 / 0.075 µA (0.081 / 0.073) |
-| push-pull idle, 20 mismatch samples, PMOS / NMOS | ≤ 0.15 µA (own rows) | 0.086 / 0.107 µA (0.088 / 0.095) | | |
-| push-pull peak current, lifting / pulling the gate | ≥ 60 µA (own rows) | 142 / 85.3 µA (156 / 72.4) | 139 / 114 µA (144 / 81.0) | 72.9 / **39.5 µA, unmet** (88.1 / 35.7) |
-| gate's first 20 mV rise after the load edge starts | stretch ≤ 5 ns | **9.5 ns, unmet** (8.9) | **9.3 ns, unmet** (8.7) | **10.5 ns, unmet** (9.9) |
-| SVSA gain at 10 MHz | ≥ 8 (own row) | 10.20 (11.45) | 11.52 (12.83) | 8.79 (10.08) |
-| own rules on the drawn core: LU.b, wide-metal spacing, junctions on gp and gn | 0 (own rows) | 0 | | |
-| model against transistors, integrated noise at 20 mA | ≤ 2 dB | 0.008 dB | 0.008 dB | 0.008 dB |
-| error after trim, worst of 10000 model draws | ≤ 0.5% (own row) | 0.171% | 0.168% | 0.174% |
+| highest pass gate from the EA, loop open | ≥ 2.55 V (own row) | 2.68 V (2.64) | 2.67 V (2.63) | 2.67 V (2.62) |
+| EA output headroom at the 20 mA gate | ≥ 0.1 V (own rows) | 0.477 V (0.436) | 0.304 V (0.299; 0.210 V at 110 °C) | 0.571 V (0.521) |
+| push-pull idle current, PMOS / NMOS side | ≤ 0.15 µA (own rows) | 0.078 / 0.085 µA | 0.068 / 0.092 µA | 0.082 / 0.075 µA |
+| push-pull idle, 20 mismatch samples, PMOS / NMOS | ≤ 0.15 µA (own rows) | 0.086 / 0.107 µA | | |
+| push-pull peak current, lifting / pulling the gate | ≥ 60 µA (own rows) | 142 / 85.3 µA | 139 / 114 µA | 72.9 / **39.5 µA, unmet** |
+| gate's first 20 mV rise after the load edge starts | stretch ≤ 5 ns | **9.6 ns, unmet** | **9.4 ns, unmet** | **10.6 ns, unmet** (10.5) |
+| SVSA gain at 10 MHz | ≥ 8 (own row) | 10.20 | 11.52 | 8.79 |
+| own rules on the eight drawn blocks: LU.b, wide-metal spacing, junctions on gp and gn | 0 (own rows) | 0 | | |
+| model against transistors, integrated noise at 20 mA | ≤ 2 dB | 0.005 dB (0.008) | 0.005 dB (0.008) | 0.005 dB (0.008) |
+| error after trim, worst of 10000 model draws | ≤ 0.5% (own row) | 0.172% | 0.169% | 0.175% |
 | trim step in the model, smallest / largest | 0.2 to 0.3% (own rows) | 0.242 / 0.282% | 0.242 / 0.283% | 0.242 / 0.281% |
 
-The rest of the spike path's rows (SVSA gain, transconductance, gp and gn swing beyond the rails) are in doc/spike_path.md. `make crossings` ran each block's shortest bench and the whole-regulator benches, with the extracted core, at the four crossings of process, temperature and rails that no corner holds; doc/crossings.md records every figure and the command that made it. The droop and overshoot there are at most 128.3 and 124.2 mV (fast process, 110 °C, both rails low). The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate. The four planted faults are caught: positive feedback at the EA (vout_typical), a wrong reset code in the register (logic_bench), a divider unit at half width (model_step_max, 0.51% at every corner) and a missing drain via in the EA layout (its LVS).
+With the drawn pass device and its lumped resistors in and the other new blocks still schematic, the fast_hot load step gave 124.8 mV of droop and 119.8 mV of overshoot and the load train 124.8 and 125.1 mV (`signoff sim signoff/picorail.toml loadstep` and `loadtrain --corner fast_hot`), against 125.5, 119.0, 125.5 and 124.3 mV in the run of c8901a6. The phase margins fell by 1.3 to 2.3°. The gate now carries the pass device's extracted gate rail, about 0.53 pF where the estimate had 0.1 pF, and we have not separated that from the other blocks' extractions. The open-loop gate and the EA headroom rows rose with the redrawn clamp, whose knee they read (design notes, the rest drawn).
 
-What is not met is listed in signoff/pending, which CI prints: the push-pull's pull-down peak at fast_hot, the spike path's 5 ns delay budget, and two figures at one crossing (the pull-down peak again, and the EA's open-loop gate, which reads the clamp there).
+The rest of the spike path's rows (SVSA gain, transconductance, gp and gn swing beyond the rails) are in doc/spike_path.md. `make crossings` ran each block's shortest bench and the whole-regulator benches, with the EA, SVSA and push-pull extracted and the other blocks schematic, at the four crossings of process, temperature and rails that no corner holds; doc/crossings.md records every figure and the command that made it. The droop and overshoot there were at most 128.3 and 124.2 mV (fast process, 110 °C, both rails low). The crossings were not rerun with all eight blocks drawn, which is listed. The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate. The six planted faults are caught: positive feedback at the EA (vout_typical), a wrong reset code in the register (logic_bench), a divider unit at half width in its schematic and layout together (model_step_max, 0.507% at tt), a missing drain via in the EA layout (its LVS), a divider unit at half width in the layout alone (its LVS) and the pass device's farthest rows left without their vias to the buses (pass_pin_drop, 6.68 mV against 5 mV).
+
+What is not met or not built is listed in signoff/pending, which CI prints: the push-pull's pull-down peak at fast_hot, the spike path's 5 ns delay budget, two figures at one crossing (the pull-down peak again, and the EA's open-loop gate, which reads the clamp there) and the crossings not rerun, the pass device's resistance extraction, which has no corner, the assembled macro and the modes.
 
 ## Drawn blocks
 
@@ -80,9 +82,9 @@ Every analog block is drawn by a short Magic script in layout/ from the kit's de
 
 | Block | Size | Area | Own row, tt / slow_cold / fast_hot | Picture |
 |---|---|---|---|---|
-| EA | 58.7 × 65.2 µm | 3827 µm² | output headroom ≥ 0.1 V | doc/layout_ea.png |
-| SVSA | 128.8 × 149.0 µm | 19191 µm² | gain at 10 MHz ≥ 8 | doc/layout_svsa.png |
-| push-pull | 95.0 × 124.9 µm | 11866 µm² | NMOS idle ≤ 0.15 µA | doc/layout_pushpull.png |
+| EA | 58.7 × 65.2 µm | 3832 µm² | output headroom ≥ 0.1 V: 0.464 / 0.306 / 0.561 V | doc/layout_ea.png |
+| SVSA | 128.8 × 149.0 µm | 19184 µm² | gain at 10 MHz ≥ 8: 10.79 / 12.10 / 9.42 | doc/layout_svsa.png |
+| push-pull | 95.0 × 124.9 µm | 11868 µm² | NMOS idle ≤ 0.15 µA: 0.085 / 0.092 / 0.075 µA | doc/layout_pushpull.png |
 | pass | 67.3 × 82.2 µm | 5528 µm² | pin to farthest finger at 20 mA ≤ 5 mV: 2.45 / 2.45 / 2.45 mV | doc/layout_pass.png |
 | comp | 69.1 × 60.7 µm | 4192 µm² | zero 4 to 9 MHz: 6.39 / 5.32 / 7.74 MHz | doc/layout_comp.png |
 | clamp | 52.6 × 47.9 µm | 2521 µm² | knee less the 20 mA pass VGS, 0.3 to 0.6 V: 0.496 / 0.394 / 0.404 V | doc/layout_clamp.png |
@@ -104,7 +106,7 @@ bash .ci/run        # sets up, builds, tests, and runs signoff on every configur
 make setup test     # sets up, then the tests alone: pytest and the Icarus and ngspice benches of the trim register
 ```
 
-`make layout` draws the three core blocks and writes their merged extractions into build/layout, which every bench of the whole regulator needs. `make records` runs the model's long records and the trim bench's mismatch samples into doc/records.md and the noise, PSR and trim plots. `make datasheet-plots` runs the load step, loop and start-up benches for the datasheet's other plots. `python3 -m picorail.trim 8:VOUT8 24:VOUT24` is the trim procedure for a tester (datasheet, Trim procedure). `make sim BENCH=loadstep CORNER=fast_hot` runs one bench at one corner while designing. `make crossings` runs each block's shortest bench and the whole-regulator benches at the crossings of the specification's ranges and writes doc/crossings.md (12.6 minutes on 3 jobs, outside CI). `make spike-stimulus` remakes the spike block bench's sense waveform from a fast_hot load step.
+`make layout` draws the eight analog blocks and writes their merged extractions into build/layout, which every bench of the whole regulator needs. `make records` runs the model's long records and the trim bench's mismatch samples into doc/records.md and the noise, PSR and trim plots. `make datasheet-plots` runs the load step, loop and start-up benches for the datasheet's other plots. `python3 -m picorail.trim 8:VOUT8 24:VOUT24` is the trim procedure for a tester (datasheet, Trim procedure). `make sim BENCH=loadstep CORNER=fast_hot` runs one bench at one corner while designing. `make crossings` runs each block's shortest bench and the whole-regulator benches at the crossings of the specification's ranges and writes doc/crossings.md (12.6 minutes on 3 jobs, outside CI). `make spike-stimulus` remakes the spike block bench's sense waveform from a fast_hot load step.
 
 ## Sign-off
 
@@ -138,7 +140,7 @@ The trim register is supplied from vout, so it loses its code whenever VOUT coll
 | benches/ | ngspice decks and the register's Icarus benches |
 | picorail/ | the trim procedure, the trim bench, the model and its bench, the long records, the datasheet plots and the measurement code |
 | flow/ | OpenROAD configuration and scripts for trim_reg |
-| layout/ | one Magic script per drawn block, the resistor-layer and finger-merge steps, the rule script and the picture script |
+| layout/ | one Magic script per drawn block, draw.tcl with the set-up and drawing helpers they source, the resistor-layer, finger-merge and lumped pass-resistor steps, the rule script and the picture script |
 | signoff/ | picorail.toml, one configuration per drawn block, the copies of the locked limits, pending |
 | crossings/ | the crossings harness, which writes its configuration into build/crossings |
 | tests/ | pytest cases, tests/cases/ (own inputs), tests/faults/ (deliberate-bug patches) |

@@ -6,9 +6,9 @@ Every analog block is drawn and extracted, and every figure below from the whole
 
 | Block | Size | Area |
 |---|---|---|
-| error amplifier | 58.7 × 65.2 µm | 3827 µm² |
-| sampling amplifier (SVSA) | 128.8 × 149.0 µm | 19191 µm² |
-| push-pull stage | 95.0 × 124.9 µm | 11866 µm² |
+| error amplifier | 58.7 × 65.2 µm | 3832 µm² |
+| sampling amplifier (SVSA) | 128.8 × 149.0 µm | 19184 µm² |
+| push-pull stage | 95.0 × 124.9 µm | 11868 µm² |
 | pass device | 67.3 × 82.2 µm | 5528 µm² |
 | compensation | 69.1 × 60.7 µm | 4192 µm² |
 | clamp | 52.6 × 47.9 µm | 2521 µm² |
@@ -46,35 +46,35 @@ The register is supplied from vout, so it loses its code whenever VOUT collapses
 
 ## Electrical characteristics
 
-The transistor figures are from `signoff run signoff/picorail.toml` in the CI run of commit c8901a6 (`bash .ci/run` on a clean clone, 2026-12-24), with the EA, SVSA and push-pull from their extracted layouts (extracted core). Block-bench figures marked schematic come from blocks that stay schematic. Model figures are from the bench `model` in the same run. Each figure is the worst over the corners tt (1.55 V, 3.3 V, 27 °C), slow_cold (ss, 1.45 V, 3.0 V, −20 °C, worst-case passives) and fast_hot (ff, 1.65 V, 3.6 V, 110 °C, best-case passives), and the worst corner is named.
+The transistor figures are from `signoff run signoff/picorail.toml` in the CI run of commit e4117cd (`taskset -c 2-7 bash .ci/run` on a clean clone, 2026-12-25), with all eight analog blocks from their extracted layouts (extracted). Model figures are from the bench `model` in the same run. Each figure is the worst over the corners tt (1.55 V, 3.3 V, 27 °C), slow_cold (ss, 1.45 V, 3.0 V, −20 °C, worst-case passives) and fast_hot (ff, 1.65 V, 3.6 V, 110 °C, best-case passives), and the worst corner is named.
 
 | Parameter | Condition | Limit | Worst | At | Source |
 |---|---|---|---|---|---|
-| VOUT at code 16 | 0.1 and 20 mA | 1.164 to 1.236 V | 1.1999 to 1.2002 V | slow_cold, fast_hot | extracted core |
-| VOUT error after trim | 8 mismatch samples, −20 and 110 °C, 1.45 and 1.65 V, 0.1 and 20 mA | ≤ 0.5% | 0.189% | slow_cold | extracted core |
-| VOUT error after trim | 10000 draws of offset and string mismatch | ≤ 0.5% | 0.174% | fast_hot | model |
-| VOUT error before trim | same samples, reported only | none | 0.284% | fast_hot | extracted core |
+| VOUT at code 16 | 0.1 and 20 mA | 1.164 to 1.236 V | 1.1999 to 1.2002 V | slow_cold, fast_hot | extracted |
+| VOUT error after trim | 8 mismatch samples, −20 and 110 °C, 1.45 and 1.65 V, 0.1 and 20 mA | ≤ 0.5% | 0.147% | fast_hot | extracted |
+| VOUT error after trim | 10000 draws of offset and string mismatch | ≤ 0.5% | 0.175% | fast_hot | model |
+| VOUT error before trim | same samples, reported only | none | 0.269% | tt | extracted |
 | VOUT sigma before trim | EA offset and string | none | 0.131% | fast_hot | model |
-| trim range | code 0 and 31 against code 16 | beyond ±4% | −4.02 / +4.08% | fast_hot | schematic (divider) |
-| trim step | between neighbouring codes | 0.2 to 0.3% | 0.242 to 0.283% | slow_cold | schematic (divider) |
-| droop | 0.1 to 20 mA in 100 ns, 50 pF | ≤ 150 mV | 125.5 mV | fast_hot | extracted core |
-| overshoot | 20 to 0.1 mA in 100 ns | ≤ 150 mV | 119.0 mV | fast_hot | extracted core |
-| droop, 8 mismatch samples | tt | ≤ 150 mV | 96.4 mV | tt | extracted core |
-| recovery to 10 mV | after either edge | ≤ 1 µs | 373 ns | fast_hot | extracted core |
-| phase margin | 0.1 and 20 mA, total loop with the spike path | ≥ 45° | 72.9° | fast_hot | extracted core |
-| loop gain at 10 Hz | 0.1 and 20 mA | ≥ 60 dB | 69.4 dB | slow_cold | extracted core |
-| output noise | 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms | 39.0 µVrms | fast_hot | extracted core |
-| output noise, model against transistors | same | ≤ 2 dB | 0.008 dB | every corner | model |
-| PSR from VIN at 1 kHz | 1.45 V, 20 mA | ≥ 40 dB | 75.1 dB | fast_hot | extracted core |
-| PSR from VIN at 100 kHz | 1.45 V, 20 mA | stretch ≥ 25 dB | 38.6 dB | fast_hot | extracted core |
-| VOUT change with VAUX | near DC, 20 mA | none | 0.33 mV/V | fast_hot | model |
-| quiescent current | both rails, 0.1 mA load, divider and bias in | ≤ 250 µA | 182.3 µA | tt | extracted core |
-| start-up peak | 10 µs ramps, either order | ≤ 1.32 V | 1.204 V | every corner | extracted core |
-| start-up peak | 1 µs ramps, either order | ≤ 1.32 V | 1.230 V | fast_hot | extracted core |
-| start-up settling | 20 to 40 µs after the later ramp | ≤ 1% | 0% | every corner | extracted core |
-| pass VGS, VGD in start-up | every ramp | ≤ 3.3 V | 0.97 V | slow_cold | extracted core |
+| trim range | code 0 and 31 against code 16 | beyond ±4% | −4.02 / +4.08% | fast_hot | extracted (divider) |
+| trim step | between neighbouring codes | 0.2 to 0.3% | 0.242 to 0.283% | slow_cold | extracted (divider) |
+| droop | 0.1 to 20 mA in 100 ns, 50 pF | ≤ 150 mV | 124.9 mV | fast_hot | extracted |
+| overshoot | 20 to 0.1 mA in 100 ns | ≤ 150 mV | 120.1 mV | fast_hot | extracted |
+| droop, 8 mismatch samples | tt | ≤ 150 mV | 96.7 mV | tt | extracted |
+| recovery to 10 mV | after either edge | ≤ 1 µs | 378 ns | fast_hot | extracted |
+| phase margin | 0.1 and 20 mA, total loop with the spike path | ≥ 45° | 71.6° | fast_hot | extracted |
+| loop gain at 10 Hz | 0.1 and 20 mA | ≥ 60 dB | 68.5 dB | slow_cold | extracted |
+| output noise | 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms | 39.0 µVrms | fast_hot | extracted |
+| output noise, model against transistors | same | ≤ 2 dB | 0.005 dB | every corner | model |
+| PSR from VIN at 1 kHz | 1.45 V, 20 mA | ≥ 40 dB | 77.6 dB | fast_hot | extracted |
+| PSR from VIN at 100 kHz | 1.45 V, 20 mA | stretch ≥ 25 dB | 38.6 dB | fast_hot | extracted |
+| VOUT change with VAUX | near DC, 20 mA | none | 0.34 mV/V | fast_hot | model |
+| quiescent current | both rails, 0.1 mA load, divider and bias in | ≤ 250 µA | 182.4 µA | tt | extracted |
+| start-up peak | 10 µs ramps, either order | ≤ 1.32 V | 1.205 V | every corner | extracted |
+| start-up peak | 1 µs ramps, either order | ≤ 1.32 V | 1.236 V | fast_hot | extracted |
+| start-up settling | 20 to 40 µs after the later ramp | ≤ 1% | 0% | every corner | extracted |
+| pass VGS, VGD in start-up | every ramp | ≤ 3.3 V | 0.97 V | slow_cold | extracted |
 
-Two figures of the spike path are below their own targets: the push-pull's pull-down peak is 39.5 µA at fast_hot against 60 µA, and the gate first rises 20 mV 9.3 to 10.5 ns into the load edge against a stretch target of 5 ns. The droop and overshoot that they serve are met. Both are listed in signoff/pending.
+Two figures of the spike path are below their own targets: the push-pull's pull-down peak is 39.5 µA at fast_hot against 60 µA, and the gate first rises 20 mV 9.4 to 10.6 ns into the load edge against a stretch target of 5 ns. The droop and overshoot that they serve are met. Both are listed in signoff/pending.
 
 ## Typical curves
 

@@ -38,7 +38,7 @@ Each entry is a failure met while the regulator was brought up, its cause and th
 
 ## Clamp
 
-The clamp is a PMOS (XMC) from the pass gate to vout whose gate sits one diode (XMD) below a knee node. The knee is a replica of the pass device (XMR, at a quarter of its 25 mA density) plus an offset resistor, so the gate can never rise more than about the knee above vout. A dropout sense (XMQ) shares the replica's gate with its source on vin. While VIN sits at VOUT, because VIN is absent or VOUT is following it up, XMQ takes the replica's current, the offset collapses and the clamp holds the pass VGS near its 0.1 mA value. Once VIN is a few tenths of a volt above VOUT, XMQ lets go and the knee returns to 0.56 V above the 20 mA VGS, where the clamp takes nothing from the EA.
+The clamp is a PMOS (XMC) from the pass gate to vout whose gate sits one diode (XMD) below a knee node. The knee is a replica of the pass device (XMR, one finger of its own 10 µm width, at about a nineteenth of its 25 mA density) plus an offset resistor, so the gate can never rise more than about the knee above vout. A dropout sense (XMQ) shares the replica's gate with its source on vin. While VIN sits at VOUT, because VIN is absent or VOUT is following it up, XMQ takes the replica's current, the offset collapses and the clamp holds the pass VGS near its 0.1 mA value. Once VIN is a few tenths of a volt above VOUT, XMQ lets go and the knee returns to 0.4 to 0.5 V above the 20 mA VGS (clamp_knee_margin), where the clamp takes nothing from the EA.
 
 Operating point of the clamp before it was drawn (replica 2.16 µm, offset 460 µm, XMQ 48 µm), from `op` in the loop bench (0.1 and 20 mA) and from the start-up bench at 1 µs ramps with VAUX up and VIN still at 0, schematic:
 
@@ -185,7 +185,7 @@ The pass device's vias are set from resistance. Per side there are 6612 contacts
 - **Cz cannot be one square.** The kit's MIM generator stops at 30 µm, so Cz is four 28.85 µm units.
 - **XMP4's gate strap against the well tie.** The 2.4 µm channel put the strap 0.06 µm from the top well tie (M1.b, M1.e), and the tie moved up 0.4 µm. XMP4 keeps its own size, since a W/L of 0.8 from units would take 40 of them and it is matched to no other device.
 - **XMN6 as one long device.** The single 1/16 µm device sank 0.227 to 0.245 µA over the corners. Eight 2/4 µm units in series sink 0.255 to 0.256 µA, nearer the 0.25 µA the spike block bench assumes, which raised the push-pull bias by 4 to 13%. The idle rows stay met (spike_block at fast_hot 0.082 and 0.075 µA).
-- **The 10 µm replica lowered the knee.** With ROFF unchanged the knee fell by 48 mV at tt, 12 mV at slow_cold and 70 mV at fast_hot, because the replica runs at a quarter of the density of the 2.16 µm finger. ROFF went from 460 to 510 µm to restore the fast_hot knee, where the start-up peak and the 10 Hz loop gain are tightest. Scaling XMQ with the replica (220 µm) lowered the hold with VIN absent by about 60 mV, and ten 10 µm fingers bring it within 5 mV of its old value at every corner. The knee at 1 µA of clamp current is now 1.509, 1.503 and 1.321 V at tt, slow_cold and fast_hot (1.484, 1.493 and 1.321 V before). The wider replica did not narrow the knee's spread: its sigma over 20 samples at fast_hot is 18.1 mV against 17.9 mV, so the spread comes from the other devices.
+- **The 10 µm replica lowered the knee.** With ROFF unchanged the knee fell by 48 mV at tt, 12 mV at slow_cold and 70 mV at fast_hot, because the replica runs at 2.16/10 of the density of the 2.16 µm finger. ROFF went from 460 to 510 µm to restore the fast_hot knee, where the start-up peak and the 10 Hz loop gain are tightest. Scaling XMQ with the replica (220 µm) lowered the hold with VIN absent by about 60 mV, and ten 10 µm fingers bring it within 5 mV of its old value at every corner. The knee at 1 µA of clamp current is now 1.509, 1.503 and 1.321 V at tt, slow_cold and fast_hot (1.484, 1.493 and 1.321 V before). The wider replica did not narrow the knee's spread: its sigma over 20 samples at fast_hot is 18.1 mV against 17.9 mV, so the spread comes from the other devices.
 - **LVS compares resistor widths.** A divider unit drawn at half width in the layout alone fails LVS, so that slip is the divider's own layout fault (tests/faults/divider_unit_drawn_half_width.patch, caught by LVS). The fault that must move model_step_max draws the unit at half width in the divider's script, its SPICE and its layout script together, as a designer who resized the unit everywhere would, so LVS matches and only the step figures catch it (0.507% at tt in the divider block bench).
 - **The divider's couplings slowed every run.** Its extraction holds 4752 wiring capacitors, 2623 of them between string nodes. The divider block bench took 170 to 190 s a corner against 35 s on the schematic, and the whole-regulator dc bench at tt 38.7 s against 22.1 s. With the string couplings split to gnd it took 27.5 s, and with every capacitor folded into one a net to gnd, each coupling counted at both ends, 23.3 s. The string's nodes move together, so a coupling between them carries almost no current, and folded each node sees the load it would see if its neighbours stood still. `merge_fingers.py --lump-to gnd` folds them for the divider's simulated netlist, and the divider's own configuration signs off on that netlist too (`extracted`, which signoff matches against the schematic and holds to Magic's capacitance), since the divider block bench's 32 operating points took five times longer on the couplings and gave the same steps to the fifth digit.
 - **make deleted the divider's GDS.** Built alone through the pattern rules, the GDS was an intermediate file and make removed it after the netlist. Every block is now named in LAYOUT_BLOCKS.
