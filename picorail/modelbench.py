@@ -661,10 +661,10 @@ def plain(value):
 
 def core_source(netlist_text):
     drawn = [bool(re.search(rf"^\*\s*{cell}, extracted by ", netlist_text, re.MULTILINE))
-             for cell in ("ea", "svsa", "pushpull")]
+             for cell in ("bias", "ea", "svsa", "pushpull", "pass", "comp", "clamp", "divider")]
     if all(drawn):
-        return "extracted core"
-    return "schematic" if not any(drawn) else "partly extracted core"
+        return "extracted"
+    return "schematic" if not any(drawn) else "partly extracted"
 
 
 def main(argv=None):

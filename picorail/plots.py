@@ -14,7 +14,7 @@ from picorail import measure
 CORNERS = ("tt", "slow_cold", "fast_hot")
 LOADS = (("100u", "0.1 mA"), ("20m", "20 mA"))
 ORDERS = ((0, "VIN first"), (1, "VAUX first"))
-CORE = ("ea", "svsa", "pushpull")
+BLOCKS = ("bias", "ea", "svsa", "pushpull", "pass", "comp", "clamp", "divider")
 EDGES = (1.0e-6, 3.5e-6)  # as on the loadstep bench's post line
 WINDOW = (-100e-9, 700e-9)  # around each edge
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -39,15 +39,15 @@ def netlist_of(folder):
         text = path.read_text()
     except OSError as error:
         raise PlotError(f"cannot read {path}: {error.strerror or error}") from None
-    for cell in CORE:
+    for cell in BLOCKS:
         if f".subckt {cell} " not in text:
             raise PlotError(f"{path} holds no subcircuit {cell}")
-    schematic = [cell for cell in CORE if f"* {cell}, extracted" not in text]
+    schematic = [cell for cell in BLOCKS if f"* {cell}, extracted" not in text]
     if not schematic:
-        return "extracted core"
-    if len(schematic) == len(CORE):
-        return "schematic core"
-    return f"extracted core except {', '.join(schematic)} (schematic)"
+        return "extracted"
+    if len(schematic) == len(BLOCKS):
+        return "schematic"
+    return f"extracted except {', '.join(schematic)} (schematic)"
 
 
 def netlist_words(labels):

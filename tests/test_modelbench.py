@@ -192,3 +192,11 @@ def test_subcircuit_reader_joins_lines_and_drops_comments():
         spicerun.subcircuit(text + text, "cell")
     with pytest.raises(spicerun.NetlistError, match="continuation"):
         spicerun.logical_lines("+ w=1u\n")
+
+
+def test_core_source_names_the_netlist():
+    blocks = ("bias", "ea", "svsa", "pushpull", "pass", "comp", "clamp", "divider")
+    drawn = "\n".join(f"* {cell}, extracted by Magic\n.subckt {cell} a\n.ends {cell}" for cell in blocks)
+    assert modelbench.core_source(drawn) == "extracted"
+    assert modelbench.core_source(drawn.replace("* divider, extracted by Magic\n", "")) == "partly extracted"
+    assert modelbench.core_source(".subckt ea a\n.ends ea") == "schematic"

@@ -19,7 +19,7 @@ def startup_runs(rundir, record="startup.dat"):
 def test_synthetic_startup_makes_a_png(tmp_path):
     startup_runs(tmp_path)
     curves, netlist = plots.read_startup(tmp_path)
-    assert netlist == "extracted core"
+    assert netlist == "extracted"
     time, (vout, vin, vaux) = curves[1]
     assert time[-1] == pytest.approx(75e-6)
     assert vout[-1] == pytest.approx(1.2)
@@ -58,7 +58,7 @@ def test_schematic_core_is_named(tmp_path):
     cells = plots.run_folder(tmp_path, "startup", "tt", "_aux_first_0") / "cells.spice"
     cells.write_text(cells.read_text().replace("* svsa, extracted by the project\n", ""))
     _, netlist = plots.read_startup(tmp_path)
-    assert netlist == "mixed netlists: extracted core except svsa (schematic); extracted core"
+    assert netlist == "mixed netlists: extracted except svsa (schematic); extracted"
 
 
 def test_main_fails_on_missing_runs_and_writes_nothing(tmp_path, capsys):

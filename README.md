@@ -95,7 +95,7 @@ The blocks come to 0.0544 mm² before they are assembled. The resistance extract
 
 ## Model and datasheet
 
-picorail/model.py models the output noise and the VOUT error from block runs, and the bench `model` (picorail/modelbench.py) builds it at each corner through the same netlist as the transistors. Each block is held at the whole regulator's operating point, its admittance at its ports comes from .ac and its noise current from .noise, and the blocks are joined by their nodal equations. The model's integrated noise agrees with the transistors' within 0.008 dB at every corner, and it gives each source's share: the EA 26.3 µVrms, the divider 20.1 µVrms and the spike path 5.0 µVrms at tt. Its VOUT error follows the divider's tap ratios at the corner's temperature, the EA's input error at both loads, the VAUX and VIN terms of the network and the offset spread from the kit's mismatch coefficients, and it runs the trim procedure on 10000 draws. `make records` runs the long records on the model (doc/records.md): the trim yield over 100000 draws, all 32 codes at −20, 27 and 110 °C, the noise and PSR spectra at every corner, and the model's spread against the trim bench's own mismatch samples. The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every figure with its worst corner and source, the main curves and the trim procedure for a test engineer.
+picorail/model.py models the output noise and the VOUT error from block runs, and the bench `model` (picorail/modelbench.py) builds it at each corner through the same netlist as the transistors. Each block is held at the whole regulator's operating point, its admittance at its ports comes from .ac and its noise current from .noise, and the blocks are joined by their nodal equations. The model's integrated noise agrees with the transistors' within 0.006 dB at every corner with all eight blocks extracted (CI run of e4117cd), and it gives each source's share: the EA 26.3 µVrms, the divider 20.1 µVrms and the spike path 5.0 µVrms at tt in the earlier run with the core extracted (model notes). Its VOUT error follows the divider's tap ratios at the corner's temperature, the EA's input error at both loads, the VAUX and VIN terms of the network and the offset spread from the kit's mismatch coefficients, and it runs the trim procedure on 10000 draws. `make records` runs the long records on the model (doc/records.md): the trim yield over 100000 draws, all 32 codes at −20, 27 and 110 °C, the noise and PSR spectra at every corner, and the model's spread against the trim bench's own mismatch samples. The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every figure with its worst corner and source, the main curves and the trim procedure for a test engineer.
 
 ## Use
 
@@ -110,7 +110,16 @@ make setup test     # sets up, then the tests alone: pytest and the Icarus and n
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today. A whole CI run of commit c8901a6 on a clean clone took 1475 s on 8 cores.
+The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today.
+
+CI must finish within 30 minutes on 8 cores and 100 minutes on 2. The block configurations run beside the whole regulator's, one job each. Two whole runs of commit e4117cd on clean clones with an empty HOME ran at once on disjoint cores of this 8-core machine, so each slowed the other while both were running:
+
+| Run | Cores | Wall time | Verdicts |
+|---|---|---|---|
+| `taskset -c 2-7 bash .ci/run` | 6 | 2344 s (39.1 minutes) | picorail SIGNOFF OPEN, the eight block configurations SIGNOFF PASS |
+| `taskset -c 0,1 bash .ci/run` | 2 | 5979 s (99.7 minutes) | the same, with the same 528 figures |
+
+The 2-core run meets its 100 minutes with 21 s to spare, so the next work must make runs cheaper before it adds any. A trim check run, half of the CPU time, takes about 25% longer per time step than with only the core extracted, for the same 4917 time points, and of the blocks the divider's extraction costs the most (design notes, the rest drawn).
 
 Python runs from a venv made on Debian's own interpreter with Debian's numpy, scipy, pytest and matplotlib, so that nothing depends on HOME.
 

@@ -78,21 +78,21 @@ Two figures of the spike path are below their own targets: the push-pull's pull-
 
 ## Typical curves
 
-The load transient at the three corners, from `make datasheet-plots` (signoff sim loadstep at tt, slow_cold and fast_hot, extracted core):
+The load transient at the three corners, from `make datasheet-plots` (signoff sim loadstep at tt, slow_cold and fast_hot, extracted):
 
 ![Load transient](plot_load_transient.png)
 
-Loop gain and phase at 0.1 and 20 mA, tt (signoff sim loop, extracted core):
+Loop gain and phase at 0.1 and 20 mA, tt (signoff sim loop, extracted):
 
 ![Loop gain](plot_loop.png)
 
-Output noise density and PSR from VIN at 20 mA, transistors against the model, from `make records` (signoff sim model at each corner, extracted core). The corners' own VIN applies, so fast_hot runs at 1.65 V here, where the PSR row above holds 1.45 V:
+Output noise density and PSR from VIN at 20 mA, transistors against the model, from `make records` (signoff sim model at each corner, extracted). The corners' own VIN applies, so fast_hot runs at 1.65 V here, where the PSR row above holds 1.45 V:
 
 ![Noise density](plot_noise.png)
 
 ![PSR](plot_psr.png)
 
-Start-up with VIN first and VAUX first, 10 µs ramps, tt (signoff sim startup, extracted core):
+Start-up with VIN first and VAUX first, 10 µs ramps, tt (signoff sim startup, extracted):
 
 ![Start-up](plot_startup.png)
 

@@ -188,6 +188,7 @@ The pass device's vias are set from resistance. Per side there are 6612 contacts
 - **The 10 µm replica lowered the knee.** With ROFF unchanged the knee fell by 48 mV at tt, 12 mV at slow_cold and 70 mV at fast_hot, because the replica runs at 2.16/10 of the density of the 2.16 µm finger. ROFF went from 460 to 510 µm to restore the fast_hot knee, where the start-up peak and the 10 Hz loop gain are tightest. Scaling XMQ with the replica (220 µm) lowered the hold with VIN absent by about 60 mV, and ten 10 µm fingers bring it within 5 mV of its old value at every corner. The knee at 1 µA of clamp current is now 1.509, 1.503 and 1.321 V at tt, slow_cold and fast_hot (1.484, 1.493 and 1.321 V before). The wider replica did not narrow the knee's spread: its sigma over 20 samples at fast_hot is 18.1 mV against 17.9 mV, so the spread comes from the other devices.
 - **LVS compares resistor widths.** A divider unit drawn at half width in the layout alone fails LVS, so that slip is the divider's own layout fault (tests/faults/divider_unit_drawn_half_width.patch, caught by LVS). The fault that must move model_step_max draws the unit at half width in the divider's script, its SPICE and its layout script together, as a designer who resized the unit everywhere would, so LVS matches and only the step figures catch it (0.507% at tt in the divider block bench).
 - **The divider's couplings slowed every run.** Its extraction holds 4752 wiring capacitors, 2623 of them between string nodes. The divider block bench took 170 to 190 s a corner against 35 s on the schematic, and the whole-regulator dc bench at tt 38.7 s against 22.1 s. With the string couplings split to gnd it took 27.5 s, and with every capacitor folded into one a net to gnd, each coupling counted at both ends, 23.3 s. The string's nodes move together, so a coupling between them carries almost no current, and folded each node sees the load it would see if its neighbours stood still. `merge_fingers.py --lump-to gnd` folds them for the divider's simulated netlist, and the divider's own configuration signs off on that netlist too (`extracted`, which signoff matches against the schematic and holds to Magic's capacitance), since the divider block bench's 32 operating points took five times longer on the couplings and gave the same steps to the fifth digit.
+- **Every trim run got slower with all eight blocks extracted.** One trim condition at tt (110 °C, 1.45 V, no mismatch) took 99 s against 76 s with only the core extracted, run side by side on one core each, and the check run took the same 4917 time points, so the cost is per step. Run again with one block at a time back on its schematic, the check run took 50 s without the divider's extraction against 73 s with all eight, and 58 to 66 s without the pass device, bias, compensation or clamp; these runs shared the machine with a CI run, so they rank the blocks rather than measure them. The 2-core CI run met its 100 minutes with 21 s to spare (README, Sign-off).
 - **make deleted the divider's GDS.** Built alone through the pattern rules, the GDS was an intermediate file and make removed it after the netlist. Every block is now named in LAYOUT_BLOCKS.
 
 ## Model
