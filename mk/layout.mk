@@ -20,18 +20,16 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 # signoff extracts each block (after its LVS match), and the parallel fingers are merged so that
 # the whole regulator simulates as many transistors as its schematic holds
 $(LAYOUT_DIR)/%.spice: $(LAYOUT_DIR)/%.gds layout/merge_fingers.py circuits/%.spice signoff/%.toml
-	$(SIGNOFF) extract signoff/$*.toml $* > $(LAYOUT_DIR)/$*/extract.log 2>&1 \
+	$(SIGNOFF) extract signoff/$*.toml $* $(EXTRACT_FLAGS) > $(LAYOUT_DIR)/$*/extract.log 2>&1 \
 	  || { echo "layout: signoff extract failed for $* (see $(LAYOUT_DIR)/$*/extract.log)" >&2; exit 1; }
-	$(LOGIC_PYTHON) layout/merge_fingers.py build/extracted/$*.spice > $@.tmp
+	$(LOGIC_PYTHON) layout/merge_fingers.py build/extracted/$*.spice $(MERGE_FLAGS) > $@.tmp
 	mv $@.tmp $@
 
 # The divider's wiring capacitors are folded to gnd, a coupling counted at both of its ends: its
-# string couplings made every whole-regulator run 1.7 times slower as couplings
-$(LAYOUT_DIR)/divider.spice: $(LAYOUT_DIR)/divider.gds layout/merge_fingers.py circuits/divider.spice signoff/divider.toml
-	$(SIGNOFF) extract signoff/divider.toml divider -D netlist= > $(LAYOUT_DIR)/divider/extract.log 2>&1 \
-	  || { echo "layout: signoff extract failed for divider (see $(LAYOUT_DIR)/divider/extract.log)" >&2; exit 1; }
-	$(LOGIC_PYTHON) layout/merge_fingers.py build/extracted/divider.spice --lump-to gnd > $@.tmp
-	mv $@.tmp $@
+# string couplings made every whole-regulator run 1.7 times slower as couplings. Its configuration
+# signs off on this netlist, so Magic's own is extracted with no netlist named.
+$(LAYOUT_DIR)/divider.spice: EXTRACT_FLAGS := -D netlist=
+$(LAYOUT_DIR)/divider.spice: MERGE_FLAGS := --lump-to gnd
 
 # The pass device is extracted twice: with resistance for its lumped pin-to-finger resistors, and
 # with capacitance alone for the fingers to merge. A pattern rule's recipe is taken over by this one.
