@@ -119,7 +119,7 @@ CI must finish within 30 minutes on 8 cores and 100 minutes on 2. The block conf
 | `taskset -c 2-7 bash .ci/run` | 6 | 2344 s (39.1 minutes) | picorail SIGNOFF OPEN, the eight block configurations SIGNOFF PASS |
 | `taskset -c 0,1 bash .ci/run` | 2 | 5979 s (99.7 minutes) | the same, with the same 528 figures |
 
-The 2-core run meets its 100 minutes with 21 s to spare, so the next work must make runs cheaper before it adds any. A trim check run, half of the CPU time, takes about 25% longer per time step than with only the core extracted, for the same 4917 time points, and of the blocks the divider's extraction costs the most (design notes, the rest drawn).
+A whole `bash .ci/run` of 05757f9 (docs, plots and labels changed since e4117cd) on a clean clone, alone on all 8 cores, took 1449 s with the same verdicts. The 2-core run meets its 100 minutes with 21 s to spare, so the next work must make runs cheaper before it adds any. A trim check run, half of the CPU time, takes about 25% longer per time step than with only the core extracted, for the same 4917 time points, and of the blocks the divider's extraction costs the most (design notes, the rest drawn).
 
 Python runs from a venv made on Debian's own interpreter with Debian's numpy, scipy, pytest and matplotlib, so that nothing depends on HOME.
 
