@@ -19,15 +19,19 @@ Xdiv vsense gnd fb q4 q3 q2 q1 q0 qb4 qb3 qb2 qb1 qb0 divider
 Xreg trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_load trim_rst_n
 + q4 q3 q2 q1 q0 qb4 qb3 qb2 qb1 qb0 vout gnd trim_reg
 
-* WIRE ESTIMATES
-* the gate runs from the EA and push-pull to the pass device's gate rail, whose own load is in its
-* extraction, and on to comp and clamp beside it; fb, sv, svf and the bias sinks are short
-Cwgate gate gnd 50f
-Cwfb fb gnd 10f
-Cwsv sv gnd 10f
-Cwsvf svf gnd 10f
-Cwibsv ibn_sv gnd 5f
-Cwibpp ibn_pp gnd 5f
-Cwibsf ibn_sf gnd 5f
-Cwibpk ibn_pk gnd 5f
 .ends picorail
+
+* WIRE ESTIMATES
+* The top cell's LVS compares the subcircuit above, which can hold no ideal element, so the
+* estimated wires between blocks load the nets of XDUT, the regulator that every whole-regulator
+* bench places, from outside it. The gate runs from the EA and push-pull to the pass device's gate
+* rail, whose own load is in its extraction, and on to comp and clamp beside it; fb, sv, svf and
+* the bias sinks are short.
+Cwgate xdut.gate 0 50f
+Cwfb xdut.fb 0 10f
+Cwsv xdut.sv 0 10f
+Cwsvf xdut.svf 0 10f
+Cwibsv xdut.ibn_sv 0 5f
+Cwibpp xdut.ibn_pp 0 5f
+Cwibsf xdut.ibn_sf 0 5f
+Cwibpk xdut.ibn_pk 0 5f

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from picorail import model, trim, trimbench
-from picorail.spicerun import KIT, NetlistError, parse_results, run_ngspice, subcircuit
+from picorail.spicerun import KIT, NetlistError, logical_lines, parse_results, run_ngspice, subcircuit
 
 log = logging.getLogger("picorail.modelbench")
 
@@ -81,23 +81,34 @@ class Instance:
 
 
 def regulator_parts(text):
-    """Instances and wire estimates of the regulator's subcircuit, by cell."""
+    """Instances of the regulator's subcircuit by cell, and the wire estimates on its nets.
+
+    The estimates stand outside the subcircuit on the nets of XDUT and come back as wires
+    between a net of the subcircuit and gnd.
+    """
     body = subcircuit(text, "picorail")
-    instances, wires = {}, []
+    instances = {}
     for line in body:
         tokens = line.split()
-        kind = tokens[0][0].lower()
-        if kind == "x":
-            cell = tokens[-1].lower()
-            if cell in instances:
-                raise BenchError(f"cell {cell} is placed twice in the regulator")
-            instances[cell] = Instance(line, tuple(tokens[1:-1]), cell)
-        elif kind == "c":
-            if len(tokens) != 4:
-                raise BenchError(f"wire estimate not read: {line}")
-            wires.append(tokens)
-        else:
+        if tokens[0][0].lower() != "x":
             raise BenchError(f"the regulator holds an element the model does not place: {line}")
+        cell = tokens[-1].lower()
+        if cell in instances:
+            raise BenchError(f"cell {cell} is placed twice in the regulator")
+        instances[cell] = Instance(line, tuple(tokens[1:-1]), cell)
+
+    wires, depth = [], 0
+    for line in logical_lines(text):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif not depth and keyword[0] == "c":
+            if len(tokens) != 4 or not tokens[1].lower().startswith("xdut.") or tokens[2] != "0":
+                raise BenchError(f"wire estimate not read: {line}")
+            wires.append([tokens[0], tokens[1][len("xdut."):], "gnd", tokens[3]])
     return instances, wires
 
 
