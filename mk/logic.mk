@@ -6,8 +6,8 @@ LOGIC_CELL_MODELS := $(LOGIC_KIT)/verilog/sg13g2_stdcell.v $(LOGIC_KIT)/verilog/
 LOGIC_PYTHON ?= python3
 
 # SYNTHESIS
-# Cells the flow's platform keeps out are kept out here too, so the netlist
-# simulated in the regulator uses the same library subset.
+# Cells the flow's platform keeps out are kept out here too, so the gate-level
+# copy in the Icarus benches uses the routed register's library subset.
 LOGIC_DONT_USE := $(addprefix -dont_use ,sg13g2_dfrbp_2 sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_sighold)
 LOGIC_SYNTH := read_liberty -lib $(LOGIC_LIB); \
   read_slang rtl/trim_reg.sv --top trim_reg; \
@@ -21,14 +21,33 @@ LOGIC_SYNTH := read_liberty -lib $(LOGIC_LIB); \
 
 .PHONY: netlist logic-bench logic-test logic-spice flow
 
-# NETLIST
-netlist: $(LOGIC_NETLIST_DIR)/trim_reg.spice
+# ROUTED REGISTER
+# The flow runs once. It buffers the ports and adds clock-tree and hold cells, so the register's
+# SPICE is written from its final Verilog into a folder of its own, with its GDS beside it: the
+# whole regulator, the macro's LVS and the transistor-level run all read that one netlist.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/trim_reg/base
+FLOW_SOURCES := rtl/trim_reg.sv $(wildcard flow/*.tcl flow/*.mk flow/*.sdc) flow/run.sh flow/flow_report.py
 
-$(LOGIC_NETLIST_DIR)/trim_reg.spice: rtl/trim_reg.sv flow/spice_netlist.py mk/logic.mk
+netlist: $(LOGIC_NETLIST_DIR)/trim_reg.spice $(LOGIC_NETLIST_DIR)/trim_reg.gds
+
+flow: $(LOGIC_NETLIST_DIR)/flow.txt
+	@cat $<
+
+$(LOGIC_NETLIST_DIR)/flow.txt: $(FLOW_SOURCES)
 	@mkdir -p $(LOGIC_NETLIST_DIR)
-	yosys -q -l $(LOGIC_NETLIST_DIR)/yosys.log -p "$(LOGIC_SYNTH); \
-	  tee -o $(LOGIC_NETLIST_DIR)/cells.txt stat -liberty $(LOGIC_LIB); \
-	  write_verilog -noattr $(LOGIC_NETLIST_DIR)/trim_reg.v; \
+	PYTHON=$(LOGIC_PYTHON) flow/run.sh > $@.tmp
+	mv $@.tmp $@
+
+$(LOGIC_NETLIST_DIR)/trim_reg.v: $(LOGIC_NETLIST_DIR)/flow.txt
+	cp $(FLOW_RESULTS)/6_final.v $@
+
+$(LOGIC_NETLIST_DIR)/trim_reg.gds: $(LOGIC_NETLIST_DIR)/flow.txt
+	cp $(FLOW_RESULTS)/6_final.gds $@
+
+$(LOGIC_NETLIST_DIR)/trim_reg.spice: $(LOGIC_NETLIST_DIR)/trim_reg.v flow/spice_netlist.py mk/logic.mk
+	yosys -q -l $(LOGIC_NETLIST_DIR)/yosys.log -p "read_liberty -lib $(LOGIC_LIB); \
+	  read_verilog $<; hierarchy -check -top trim_reg; \
+	  tee -o $(LOGIC_NETLIST_DIR)/cells.txt stat; \
 	  write_json $(LOGIC_NETLIST_DIR)/trim_reg.json"
 	$(LOGIC_PYTHON) flow/spice_netlist.py $(LOGIC_NETLIST_DIR)/trim_reg.json \
 	  $(LOGIC_KIT)/spice/sg13g2_stdcell.spice $@
@@ -74,6 +93,3 @@ logic-spice: $(LOGIC_NETLIST_DIR)/trim_reg.spice
 	grep -qx 'spice_failures = 0' figure.txt \
 	  || { echo "logic-spice: FAILED, see $(LOGIC_DIR)/spice/run.log" >&2; exit 1; }
 
-# FLOW
-flow:
-	flow/run.sh

@@ -28,8 +28,12 @@ PORTS = {
 }
 
 
+INVERTER_BLACKBOX = {"ports": {"A": {"direction": "input", "bits": [2]}, "Y": {"direction": "output", "bits": [3]}},
+                     "attributes": {"blackbox": "00000000000000000000000000000001"}}
+
+
 def netlist(cells, ports=PORTS):
-    return {"modules": {"trim_reg": {"ports": ports, "cells": cells}}}
+    return {"modules": {"trim_reg": {"ports": ports, "cells": cells}, "sg13g2_inv_1": INVERTER_BLACKBOX}}
 
 
 def flop(q, d):
@@ -61,10 +65,30 @@ def test_known_netlist():
     ]
 
 
+def test_fill_cells_dropped_and_nothing_else():
+    cells = {"_1_": inverter(17, 12), "FILLER_0_0": {"type": "sg13g2_fill_2", "connections": {}},
+             "FILLER_0_1": {"type": "sg13g2_fill_8", "connections": {}}}
+    lines = spice_netlist.spice_netlist(netlist(cells), spice_netlist.subckt_ports(KIT)).splitlines()
+    assert lines[2:] == ["X_1_ qb3 q3 vdd vss sg13g2_inv_1", ".ends trim_reg"]
+    with pytest.raises(spice_netlist.NetlistError, match="no SPICE subcircuit"):
+        spice_netlist.spice_netlist(netlist({"_1_": {"type": "sg13g2_fill_2x", "connections": {}}}),
+                                    spice_netlist.subckt_ports(KIT))
+
+
+def test_dummy_load_output_gets_a_net_of_its_own():
+    cells = {"_1_": inverter(17, 12), "clkload0": {"type": "sg13g2_inv_1", "connections": {"A": [3]}}}
+    lines = spice_netlist.spice_netlist(netlist(cells), spice_netlist.subckt_ports(KIT)).splitlines()
+    assert "Xclkload0 Xclkload0_Y trim_load vdd vss sg13g2_inv_1" in lines
+    unknown = netlist(cells)
+    del unknown["modules"]["sg13g2_inv_1"]
+    with pytest.raises(spice_netlist.NetlistError, match="pin Y of sg13g2_inv_1 is not connected"):
+        spice_netlist.spice_netlist(unknown, spice_netlist.subckt_ports(KIT))
+
+
 @pytest.mark.parametrize("cells, message", [
     ({"_1_": {"type": "sg13g2_nokit_1", "connections": {"A": [4]}}}, "no SPICE subcircuit"),
     ({"_1_": {"type": "$_DFF_PN0_", "connections": {"D": [4]}}}, "no SPICE subcircuit"),
-    ({"_1_": {"type": "sg13g2_inv_1", "connections": {"A": [4]}}}, "pin Y of sg13g2_inv_1 is not connected"),
+    ({"_1_": {"type": "sg13g2_inv_1", "connections": {"Y": [9]}}}, "pin A of sg13g2_inv_1 is not connected"),
     ({"_1_": {"type": "sg13g2_inv_1", "connections": {"A": [4], "Y": [9], "Z": [10]}}}, "has no pin Z"),
     ({"_1_": {"type": "sg13g2_inv_1", "connections": {"A": ["1"], "Y": [9]}}}, "tied to"),
     ({}, "has no cells"),
