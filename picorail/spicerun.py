@@ -142,3 +142,23 @@ def subcircuit(text, name):
         raise NetlistError(f"subcircuit {name} has no .ends")
     return list(body)
 
+
+
+def subcircuit_ports(text, name):
+    """Ports of one subcircuit in the order of its .subckt line."""
+    subcircuit(text, name)
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            break
+    ports = []
+    for word in words[2:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word)
+    if not ports:
+        raise NetlistError(f"subcircuit {name} has no ports")
+    repeated = sorted({port for port in ports if ports.count(port) > 1})
+    if repeated:
+        raise NetlistError(f"subcircuit {name} lists {', '.join(repeated)} twice")
+    return ports
