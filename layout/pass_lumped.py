@@ -7,8 +7,9 @@ and source networks are solved at 20 mA shared equally by the fingers, with the 
 reference. Each side gets the resistance that gives the mean finger drop at 20 mA: the fingers
 are in parallel, so the mean drop is what shifts the merged device's current, and it dissipates
 the same power. The drop at the farthest finger is written beside it. MERGED.spice is
-merge_fingers.py's output on the capacitance extraction; its drain and source terminals move to
-new nodes behind the two resistors.
+merge_fingers.py's output on the capacitance extraction, of the pass device alone or of the whole
+macro; the drain and source terminals of the devices between vin and vout move to new nodes behind
+the two resistors.
 """
 
 import os
@@ -112,10 +113,9 @@ def with_resistors(merged, ohms):
     behind = {DRAIN_PIN: "vin_fingers", SOURCE_PIN: "vout_fingers"}
     for line in merged:
         words = line.split()
-        if line.startswith(("X", "x")) and len(words) > 5 and words[5] in MOS:
+        # in the whole macro other devices touch vin or vout too; only the pass device moves
+        if line.startswith(("X", "x")) and len(words) > 5 and words[5] in MOS and {words[1], words[3]} == set(behind):
             words[1:5] = [behind.get(node, node) for node in words[1:5]]
-            if {words[1], words[3]} != set(behind.values()):
-                raise NetlistError(f"{words[0]} is not between {DRAIN_PIN} and {SOURCE_PIN}")
             line = " ".join(words)
             moved += 1
         elif line.lower().startswith(".ends"):

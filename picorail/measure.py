@@ -125,9 +125,12 @@ def load_step(time, vout, rise_start, fall_start, settle_window=100e-9, band=0.0
     final = average(time[-1] - settle_window, time[-1])
     during_heavy = (time >= rise_start) & (time <= fall_start)
     after_fall = time >= fall_start
+    droop = 1e3 * (light - float(np.min(vout[during_heavy])))
+    overshoot = 1e3 * (float(np.max(vout[after_fall])) - heavy)
     return {
-        "droop_mv": 1e3 * (light - float(np.min(vout[during_heavy]))),
-        "overshoot_mv": 1e3 * (float(np.max(vout[after_fall])) - heavy),
+        "droop_mv": droop,
+        "overshoot_mv": overshoot,
+        "excursion_mv": max(droop, overshoot),
         "recovery_rise_ns": 1e9 * recovery(rise_start, fall_start, heavy),
         "recovery_fall_ns": 1e9 * recovery(fall_start, time[-1], final),
     }

@@ -1,4 +1,6 @@
 import argparse
+import fcntl
+import hashlib
 import logging
 import math
 import os
@@ -42,13 +44,18 @@ LOAD_SETTLE = 1e-6
 VAUX_SETTLE = 0.4e-6
 TRIM_WINDOW = 0.5e-6
 CHECK_WINDOW = 0.2e-6
-TIME_STEP = 5e-9
+# ngspice caps its own step at the print step, and VOUT is settled over most of the run, so the
+# print step sets the run time: at 20 ns against 5 ns a check run took 37 s against 50 s, and its
+# twelve window means moved by at most 4 uV
+TIME_STEP = 20e-9
 # ngspice stopped with a 1e-21 s step 0.6 to 0.8 ns into a 2 ns trim-pin edge in some mismatch
 # samples at slow process: the step, growing again after the edge's first corner, reached about
 # 0.35 ns, the next one crossed the register's input threshold, and no shorter step converged
 # from there. A vertex every 0.1 ns along each digital edge keeps the step at or below 0.1 ns
 # through the edge; elsewhere ngspice chooses its own step.
 DIGITAL_VERTEX = 0.1e-9
+
+SHARED_TRIM_RUNS = "trim_runs"
 
 LOGIC_HIGH = 1.2
 VREF = 1.0
@@ -373,6 +380,40 @@ def simulate(name, title, header, netlist, circuit, schedule, workdir):
     return run_ngspice(deck, workdir)
 
 
+def trim_run(setting, header, circuit, schedule):
+    """The trim run's log, simulated once for every condition of the same die in this sign-off run.
+
+    It is set at the trim conditions, so it depends on the corner's models and the mismatch draw
+    alone. Conditions of one run share the folder above their own, where the first to arrive
+    simulates while holding a lock and leaves its log for the others.
+    """
+    deck = deck_text("trim run", header, setting.netlist, circuit, schedule)
+    digest = hashlib.sha256()
+    for part in (
+        [line for line in header.read_text().splitlines() if not line.startswith("*")],
+        [line for line in deck.splitlines() if not line.startswith(".include")],
+        [setting.netlist.read_text(), circuit.read_text()],
+    ):
+        digest.update("\n".join(part).encode() + b"\0")
+    shared = setting.workdir.parent / SHARED_TRIM_RUNS
+    shared.mkdir(exist_ok=True)
+    stored = shared / f"{digest.hexdigest()[:20]}.log"
+
+    with open(stored.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.is_file():
+            text = stored.read_text()
+            (setting.workdir / "trim_run.log").write_text(text)
+            log.info("trim run read from %s, simulated for %s", stored.name, stored.with_suffix(".from").read_text())
+            return text
+        text = simulate("trim_run", "trim run", header, setting.netlist, circuit, schedule, setting.workdir)
+        stored.with_suffix(".from").write_text(setting.workdir.name)
+        partial = stored.with_suffix(".partial")
+        partial.write_text(text)
+        partial.rename(stored)
+        return text
+
+
 def run(setting, circuit):
     if not circuit.is_file():
         raise BenchError(f"the regulator's netlist is missing: {circuit}")
@@ -385,7 +426,7 @@ def run(setting, circuit):
     header = setting.workdir / "header_trim.spice"
     header.write_text("\n".join(trim_header(header_lines)) + "\n")
     schedule = trim_schedule()
-    text = simulate("trim_run", "trim run", header, setting.netlist, circuit, schedule, setting.workdir)
+    text = trim_run(setting, header, circuit, schedule)
     measured = read_run(text, schedule)
     result = trim.choose_code(*((code, measured[f"tb_code{code}"]) for code in TRIM_CODES))
 

@@ -92,6 +92,14 @@ def test_load_step_known_answer():
     assert figures["recovery_fall_ns"] == pytest.approx(200 * math.log(60 / 10), abs=2)
 
 
+@pytest.mark.parametrize("droop, overshoot, droop_mv", [(0.08, 0.06, 82.0), (0.06, 0.08, 62.0)])
+def test_load_step_excursion_is_the_larger_edge(droop, overshoot, droop_mv):
+    time, vout = step_record(droop=droop, overshoot=overshoot)
+    figures = measure.load_step(time, vout, 1e-6, 3.5e-6)
+    assert figures["excursion_mv"] == pytest.approx(82.0, abs=0.1)
+    assert figures["droop_mv"] == pytest.approx(droop_mv, abs=0.1)
+
+
 def test_load_step_edges_not_swapped():
     time, vout = step_record(tau_rise=50e-9, tau_fall=400e-9)
     figures = measure.load_step(time, vout, 1e-6, 3.5e-6)

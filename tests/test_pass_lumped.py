@@ -37,6 +37,26 @@ def test_resistors_sit_between_pins_and_merged_device(capsys):
     assert lines[-1] == ".ends pass"
 
 
+def test_only_devices_between_vin_and_vout_move(capsys, tmp_path):
+    path = tmp_path / "macro.spice"
+    path.write_text(MERGED.read_text().replace(".ends pass", "X1 rep rep vout gnd sg13_hv_nmos w=1e-05 l=4.5e-07\n"
+                                               "X2 knee rep vin gnd sg13_hv_nmos w=1e-04 l=4.5e-07\n.ends pass"))
+    status, output = run(capsys, RC, path)
+    assert status == 0
+    lines = output.out.splitlines()
+    assert "X0 vin_fingers gate vout_fingers gnd sg13_hv_nmos" in output.out
+    assert "X1 rep rep vout gnd sg13_hv_nmos w=1e-05 l=4.5e-07" in lines
+    assert "X2 knee rep vin gnd sg13_hv_nmos w=1e-04 l=4.5e-07" in lines
+
+
+def test_no_device_between_vin_and_vout_fails(capsys, tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(MERGED.read_text().replace("X0 vin gate vout", "X0 vin gate knee"))
+    status, output = run(capsys, RC, path)
+    assert status == 1
+    assert "no merged device" in output.err
+
+
 def test_garbled_resistor_fails(capsys, tmp_path):
     path = tmp_path / "garbled.spice"
     path.write_text(RC.read_text().replace("Rw1 vin__n1 vin__n2 1\n", "Rw1 vin__n1 vin__n2 1x\n"))

@@ -246,7 +246,7 @@ def test_deck_text():
     control = lines.index(".control")
     tran = next(i for i, line in enumerate(lines) if line.startswith("tran "))
     assert control < lines.index("set num_threads=1") < tran
-    assert lines[tran].split() == ["tran", "5e-09", f"{schedule.stop:.6g}"]
+    assert lines[tran].split() == ["tran", "2e-08", f"{schedule.stop:.6g}"]
     assert sum("cap_cmim w=68.95u l=68.95u" in line and line.split()[1:3] == ["vout", "0"] for line in lines) == 7
     assert "Ribias vaux ibias 1G noisy=0" in lines and "Rvref vref_src vref 1k noisy=0" in lines
     assert pwl_values(deck, "Iload") == pytest.approx(flatten(schedule.load.points), abs=1e-12)
@@ -262,16 +262,18 @@ def test_deck_text():
 # COMMAND
 @pytest.fixture
 def signoff_env(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
+    folder = tmp_path / "tt_temp_110_vdd_1.65_sample_3"
+    folder.mkdir()
+    header = folder / "header.spice"
     shutil.copyfile(CASES / "trim_header.spice", header)
     values = {
         "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(CASES / "trim_cells.spice"),
-        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "110",
+        "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "110",
         "SIGNOFF_VDD": "1.65", "SIGNOFF_VAUX": "3.3", "SIGNOFF_SEED": "3",
     }
     for name, value in values.items():
         monkeypatch.setenv(name, value)
-    return tmp_path
+    return folder
 
 
 def fake_runs(monkeypatch, logs):
@@ -303,7 +305,7 @@ def test_command_known_answer(signoff_env, monkeypatch, capsys):
     assert "chose code 18" in (signoff_env / "trimbench.log").read_text()
 
 
-def test_command_runs_every_deck_once_without_a_step_ceiling(signoff_env, monkeypatch, capsys):
+def test_command_runs_every_deck_once_with_no_maximum_step_given(signoff_env, monkeypatch, capsys):
     decks = []
     outcomes = ["trim_run_ok.log", "trim_check_ok.log"]
 
@@ -410,3 +412,76 @@ def test_runner_needs_kit(fake_kit, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(SimulationError, match="PDK_ROOT"):
         run_ngspice(fake_kit[1] / "deck.spice", fake_kit[1])
+
+
+# TRIM RUN SHARED BY THE CONDITIONS OF ONE DIE
+def condition(signoff_env, monkeypatch, name, temp, vdd, seed=3):
+    folder = signoff_env.parent / name
+    folder.mkdir()
+    header = case("trim_header.spice").replace(".temp 110", f".temp {temp}")
+    header = header.replace(".param vdd=1.65", f".param vdd={vdd}").replace("seed=3", f"seed={seed}")
+    (folder / "header.spice").write_text(header)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_TEMP", str(temp))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    return folder
+
+
+def logged_runs(monkeypatch, trim_logs):
+    calls = []
+
+    def fake(deck, workdir):
+        calls.append(Path(deck).name)
+        if Path(deck).name == "check_run.spice":
+            return case("trim_check_ok.log")
+        text = case(trim_logs[len([call for call in calls if call == "trim_run.spice"]) - 1])
+        (Path(workdir) / "trim_run.log").write_text(text)
+        return text
+
+    monkeypatch.setattr(trimbench, "run_ngspice", fake)
+    return calls
+
+
+def test_trim_run_simulated_once_for_the_same_die(signoff_env, monkeypatch, capsys):
+    calls = logged_runs(monkeypatch, ["trim_run_ok.log"])
+    assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 0
+    other = condition(signoff_env, monkeypatch, "tt_temp_-20_vdd_1.45_sample_3", -20, 1.45)
+    assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 0
+    assert calls == ["trim_run.spice", "check_run.spice", "check_run.spice"]
+    assert capsys.readouterr().out.count("trim_code = 18") == 2
+    assert (other / "trim_run.log").read_text() == case("trim_run_ok.log")
+    assert f"simulated for {signoff_env.name}" in (other / "trimbench.log").read_text()
+
+
+def test_another_die_simulates_its_own_trim_run(signoff_env, monkeypatch, capsys):
+    calls = logged_runs(monkeypatch, ["trim_run_ok.log", "trim_run_missing.log"])
+    assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 0
+    condition(signoff_env, monkeypatch, "tt_temp_110_vdd_1.65_sample_4", 110, 1.65, seed=4)
+    assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 1
+    assert calls == ["trim_run.spice", "check_run.spice", "trim_run.spice"]
+    assert "tb_code24" in capsys.readouterr().err
+
+
+def test_failed_trim_run_is_not_shared(signoff_env, monkeypatch, capsys):
+    calls = []
+
+    def fails(deck, workdir):
+        calls.append(Path(deck).name)
+        raise SimulationError("trim_run.spice: ngspice exited with 1, see x.log")
+
+    monkeypatch.setattr(trimbench, "run_ngspice", fails)
+    assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 1
+    condition(signoff_env, monkeypatch, "tt_temp_-20_vdd_1.45_sample_3", -20, 1.45)
+    assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 1
+    assert calls == ["trim_run.spice", "trim_run.spice"]
+
+
+def test_garbled_shared_trim_run_fails(signoff_env, monkeypatch, capsys):
+    logged_runs(monkeypatch, ["trim_run_ok.log"])
+    assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 0
+    for stored in (signoff_env.parent / trimbench.SHARED_TRIM_RUNS).glob("*.log"):
+        stored.write_text("tb_code8 = 1.17\ntb_code24 = garbled\n")
+    condition(signoff_env, monkeypatch, "tt_temp_-20_vdd_1.45_sample_3", -20, 1.45)
+    assert trimbench.main(["--circuit", str(CASES / "trim_picorail.spice")]) == 1
+    assert "tb_code24" in capsys.readouterr().err
