@@ -49,5 +49,8 @@ def test_every_deck_that_reads_the_circuit_places_xdut():
     readers = [path for path in INCLUDERS if "picorail.spice" in path.read_text()]
     assert len(readers) >= 10
     for path in readers:
-        places = re.findall(r"^\s*\"?(X\w+) vin vaux 0 vout", path.read_text(), re.MULTILINE | re.IGNORECASE)
+        text = path.read_text()
+        for include in re.findall(r"^\.include (benches/\S+\.inc)$", text, re.MULTILINE):
+            text += (ROOT / include).read_text()
+        places = re.findall(r"^\s*\"?(X\w+) vin vaux 0 vout", text, re.MULTILINE | re.IGNORECASE)
         assert [name.lower() for name in places] == ["xdut"], path.name

@@ -1,0 +1,3 @@
+.subckt load in gnd
+Cw0 in gnd 10f
+.ends load
