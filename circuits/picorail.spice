@@ -23,15 +23,16 @@ Xreg trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_load trim_rst_n
 
 * WIRE ESTIMATES
 * The top cell's LVS compares the subcircuit above, which can hold no ideal element, so the
-* estimated wires between blocks load the nets of XDUT, the regulator that every whole-regulator
-* bench places, from outside it. The gate runs from the EA and push-pull to the pass device's gate
-* rail, whose own load is in its extraction, and on to comp and clamp beside it; fb, sv, svf and
-* the bias sinks are short.
-Cwgate xdut.gate 0 50f
-Cwfb xdut.fb 0 10f
-Cwsv xdut.sv 0 10f
-Cwsvf xdut.svf 0 10f
-Cwibsv xdut.ibn_sv 0 5f
-Cwibpp xdut.ibn_pp 0 5f
-Cwibsf xdut.ibn_sf 0 5f
-Cwibpk xdut.ibn_pk 0 5f
+* wires between blocks load the nets of XDUT, the regulator that every whole-regulator bench
+* places, from outside it. Each value is the wiring that the top cell layout/picorail.tcl adds to
+* the net: the flat extraction of the whole macro less the blocks' own extractions, as printed by
+* `make top-wires` (layout/top_wires.py) on the macro drawn at the commit that set them, rounded
+* to the femtofarad. The whole macro's own configuration simulates that extraction itself.
+Cwgate xdut.gate 0 31f
+Cwfb xdut.fb 0 16f
+Cwsv xdut.sv 0 23f
+Cwsvf xdut.svf 0 15f
+Cwibsv xdut.ibn_sv 0 23f
+Cwibpp xdut.ibn_pp 0 23f
+Cwibsf xdut.ibn_sf 0 25f
+Cwibpk xdut.ibn_pk 0 25f

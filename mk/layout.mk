@@ -43,13 +43,51 @@ $(LAYOUT_DIR)/pass.spice: $(LAYOUT_DIR)/pass.gds layout/merge_fingers.py layout/
 	$(LOGIC_PYTHON) layout/pass_lumped.py build/extracted/pass.spice $(LAYOUT_DIR)/pass/merged.spice > $@.tmp
 	mv $@.tmp $@
 
+# TOP CELL
+# The macro places the block GDS files and the register's routed GDS (make netlist copies it
+# out of the flow's build) as they are, and writes its LEF abstract in the same run.
+REGISTER_GDS := build/trim_reg/trim_reg.gds
+
+layout: $(LAYOUT_DIR)/picorail.gds
+
+$(LAYOUT_DIR)/picorail.lef: $(LAYOUT_DIR)/picorail.gds
+
+$(LAYOUT_DIR)/picorail.gds: layout/picorail.tcl layout/draw.tcl $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds) $(REGISTER_GDS)
+	@rm -rf $(LAYOUT_DIR)/picorail && mkdir -p $(LAYOUT_DIR)/picorail
+	cd $(LAYOUT_DIR)/picorail && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
+	@test -s $(LAYOUT_DIR)/picorail/picorail.gds -a -s $(LAYOUT_DIR)/picorail/picorail.lef \
+	  || { echo "layout: $< wrote no picorail.gds and .lef (see $(LAYOUT_DIR)/picorail/magic.log)" >&2; exit 1; }
+	cp $(LAYOUT_DIR)/picorail/picorail.lef $(LAYOUT_DIR)/picorail.lef
+	cp $(LAYOUT_DIR)/picorail/picorail.gds $@
+
+# The macro's own netlist: Magic's flat capacitance extraction of the whole macro (no netlist of
+# ours named), its parallel fingers merged, and the pass device's lumped pin-to-finger resistors
+# from that block's resistance extraction, which the pass rule leaves in build/extracted/pass.spice.
+layout: $(LAYOUT_DIR)/picorail.spice
+
+$(LAYOUT_DIR)/picorail.spice: $(LAYOUT_DIR)/picorail.gds $(LAYOUT_DIR)/pass.spice layout/merge_fingers.py layout/pass_lumped.py circuits/picorail.spice signoff/macro.toml $(LOGIC_NETLIST_DIR)/trim_reg.spice
+	$(SIGNOFF) extract signoff/macro.toml picorail -D netlist= > $(LAYOUT_DIR)/picorail/extract.log 2>&1 \
+	  || { echo "layout: signoff extract failed for picorail (see $(LAYOUT_DIR)/picorail/extract.log)" >&2; exit 1; }
+	$(LOGIC_PYTHON) layout/merge_fingers.py build/extracted/picorail.spice > $(LAYOUT_DIR)/picorail/merged.spice
+	$(LOGIC_PYTHON) layout/pass_lumped.py build/extracted/pass.spice $(LAYOUT_DIR)/picorail/merged.spice > $@.tmp
+	mv $@.tmp $@
+
+# WIRES BETWEEN BLOCKS
+# the wiring capacitance that the top cell adds to each net between blocks, which
+# circuits/picorail.spice loads on the nets of XDUT in the whole-regulator benches
+TOP_WIRE_NETS := gate fb sv svf ibn_sv ibn_pp ibn_sf ibn_pk
+.PHONY: top-wires
+top-wires: $(LAYOUT_DIR)/picorail.spice
+	$(LOGIC_PYTHON) layout/top_wires.py $(LAYOUT_DIR)/picorail.spice circuits/picorail.spice $(LAYOUT_DIR) $(TOP_WIRE_NETS)
+
 # OWN RULES
-# LU.b and the wide-metal spacing rules, measured on the drawn blocks as they are now
+# LU.b and the wide-metal spacing rules, measured on the drawn blocks and the whole macro as they are now
 .PHONY: layout-rules layout-plots
 layout-rules: layout
-	$(LOGIC_PYTHON) layout/rules.py $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds)
+	$(LOGIC_PYTHON) layout/rules.py $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds) $(LAYOUT_DIR)/picorail.gds
 
 # PLOTS
 # the small pictures of the drawn blocks in doc/
 layout-plots: layout
 	$(foreach block,$(LAYOUT_BLOCKS),$(LOGIC_PYTHON) layout/plot.py $(LAYOUT_DIR)/$(block).gds doc/layout_$(block).png &&) true
+	$(LOGIC_PYTHON) layout/plot.py $(LAYOUT_DIR)/picorail.gds doc/layout_picorail.png --pins --width 800

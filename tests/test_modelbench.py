@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -152,12 +153,13 @@ def test_regulator_parts_and_a_foreign_element():
     text = (REPOSITORY / "circuits" / "picorail.spice").read_text()
     instances, wires = modelbench.regulator_parts(text)
     assert instances["ea"].nets == ("vaux", "gnd", "vref", "fb", "gate", "ibias", "pb", "ncas", "pcas")
-    assert ["Cwgate", "gate", "gnd", "50f"] in wires
+    gate_value = re.search(r"^Cwgate xdut\.gate 0 (\S+)$", text, re.MULTILINE).group(1)
+    assert ["Cwgate", "gate", "gnd", gate_value] in wires
     assert {wire[0] for wire in wires} >= {"Cwgate", "Cwfb"}
     with pytest.raises(modelbench.BenchError, match="does not place"):
         modelbench.regulator_parts(text.replace(".ends picorail", "Rstray fb gnd 1meg\n.ends picorail"))
     with pytest.raises(modelbench.BenchError, match="wire estimate not read"):
-        modelbench.regulator_parts(text.replace("Cwfb xdut.fb 0 10f", "Cwfb fb 0 10f"))
+        modelbench.regulator_parts(re.sub(r"^Cwfb xdut\.fb ", "Cwfb fb ", text, flags=re.MULTILINE))
 
 
 def test_every_wire_estimate_has_a_block():
