@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 
 .PHONY: all setup test pytest generated signoff sim clean
 
-all: netlist
+all: netlist layout
 
 include mk/logic.mk
 include mk/layout.mk
