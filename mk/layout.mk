@@ -45,18 +45,20 @@ $(LAYOUT_DIR)/pass.spice: $(LAYOUT_DIR)/pass.gds layout/merge_fingers.py layout/
 
 # TOP CELL
 # The macro places the block GDS files and the register's routed GDS (make netlist copies it
-# out of the flow's build) as they are, and writes its LEF abstract in the same run.
+# out of the flow's build) as they are, and writes its LEF abstract in the same run, whose pins
+# must be the subcircuit's ports with vin, vout and vaux as power and gnd as ground.
 REGISTER_GDS := build/trim_reg/trim_reg.gds
 
 layout: $(LAYOUT_DIR)/picorail.gds
 
 $(LAYOUT_DIR)/picorail.lef: $(LAYOUT_DIR)/picorail.gds
 
-$(LAYOUT_DIR)/picorail.gds: layout/picorail.tcl layout/draw.tcl $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds) $(REGISTER_GDS)
+$(LAYOUT_DIR)/picorail.gds: layout/picorail.tcl layout/draw.tcl layout/lef_pins.py circuits/picorail.spice $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds) $(REGISTER_GDS)
 	@rm -rf $(LAYOUT_DIR)/picorail && mkdir -p $(LAYOUT_DIR)/picorail
 	cd $(LAYOUT_DIR)/picorail && $(MAGIC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
 	@test -s $(LAYOUT_DIR)/picorail/picorail.gds -a -s $(LAYOUT_DIR)/picorail/picorail.lef \
 	  || { echo "layout: $< wrote no picorail.gds and .lef (see $(LAYOUT_DIR)/picorail/magic.log)" >&2; exit 1; }
+	$(LOGIC_PYTHON) layout/lef_pins.py $(LAYOUT_DIR)/picorail/picorail.lef circuits/picorail.spice > $(LAYOUT_DIR)/picorail/lef_pins.txt
 	cp $(LAYOUT_DIR)/picorail/picorail.lef $(LAYOUT_DIR)/picorail.lef
 	cp $(LAYOUT_DIR)/picorail/picorail.gds $@
 
