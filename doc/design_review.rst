@@ -169,7 +169,7 @@ Review of the plan for the whole macro
    * - the routed register is not the netlist that Yosys writes, so the macro's LVS cannot match it
      - medium
      - the register's SPICE is written from the flow's final Verilog and serves the regulator, the macro's LVS and the register's transistor-level run
-     - comes with the assembled macro, which is not built; listed on the pending list
+     - `make netlist` writes it into build/trim_reg (19 buf_1, 5 dfrbpq_1, 1 inv_1 and 6 inv_2, fill cells dropped); in the CI run of 4e92bdd (`taskset -c 2-7 bash .ci/run` on a clean clone) the LVS of the whole macro in signoff/macro.toml matched it, and picorail.toml's trim rows (0.142 to 0.147% after trim), reload (at most 0.009%) and startup_code31 (1.254 V, code 31 read back) ran on it
    * - six stacked pass rows with a ring only outside leave the middle fingers about 30 µm from a substrate tie
      - low
      - tie strips between the pairs of pass rows

@@ -1,6 +1,6 @@
 # picorail
 
-picorail is a hard macro for IHP SG13G2: a capacitor-less NMOS low-dropout regulator that gives a PLL a quiet, trimmed 1.2 V rail from a 1.45 to 1.65 V input. An sg13_hv NMOS source follower passes the load current, and its gate is driven from a 3.0 to 3.6 V auxiliary rail by a folded-cascode error amplifier. A spike-voltage-sampling path reacts to fast load edges ahead of the main loop. The regulator holds a 50 pF on-chip load through steps between 0.1 and 20 mA with 100 ns edges. A 5-bit resistor divider trims VOUT over ±4% in 0.26% steps, and its code is held in a small register of the kit's standard cells supplied from VOUT.
+picorail is a hard macro for IHP SG13G2: a capacitor-less NMOS low-dropout regulator that gives a PLL a quiet, trimmed 1.2 V rail from a 1.45 to 1.65 V input. An sg13_hv NMOS source follower passes the load current, and its gate is driven from a 3.0 to 3.6 V auxiliary rail by a folded-cascode error amplifier. A spike-voltage-sampling path reacts to fast load edges ahead of the main loop. The regulator holds a 50 pF on-chip load through steps between 0.1 and 20 mA with 100 ns edges. A 5-bit resistor divider trims VOUT over ±4% in 0.26% steps, and its code is held in a small register of the kit's standard cells supplied from VOUT. The macro is 325.75 × 243.0 µm (0.0792 mm²) and comes with its GDS and LEF abstract, built by `make`, and a blackbox module and an xschem symbol in views/ (The macro).
 
 ```
  vin ───────────────────────────────────────────┐
@@ -26,55 +26,56 @@ The SVSA has two stages on the sense line. Its level stage compares vsense with 
 
 ## Results
 
-Every figure below is from `signoff run signoff/picorail.toml` in a whole CI run (`taskset -c 2-7 bash .ci/run` with an empty HOME on a clean clone of commit e4117cd, 2026-12-25, SIGNOFF OPEN), with all eight analog blocks simulated from their extracted layouts at every corner: the pass device with its lumped pin-to-finger resistors, the divider with its wiring capacitors folded to gnd, the register from the Yosys netlist, and the wires between blocks as estimates. Where a figure moved by 1% or more, the figure of the CI run of commit c8901a6 follows in parentheses, in which the EA, the SVSA and the push-pull stage were extracted and the other blocks were schematics with junction areas and estimated wire loads. The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner, and the mismatch rows are at the corner named. A different netlist draws different mismatch, so those rows move by chance as well.
+Every figure below is from `signoff run signoff/picorail.toml` in a whole CI run (`taskset -c 2-7 bash .ci/run` with an empty HOME on a clean clone of commit 4e92bdd, 2026-12-25, SIGNOFF OPEN), with all eight analog blocks simulated from their extracted layouts at every corner: the pass device with its lumped pin-to-finger resistors, the divider with its wiring capacitors folded to gnd, the register from the routed design, and the wires between blocks as the top cell's extraction gives them. Where a figure moved by 1% or more, the figure of the CI run of commit e4117cd follows in parentheses, in which the register was the Yosys netlist and the wires between blocks were estimates. The trim figures are the worst over 8 mismatch samples, two temperatures (−20 and 110 °C) and two input voltages at each corner, and the mismatch rows are at the corner named. A different netlist draws different mismatch, so those rows move by chance as well. The last row is the assembled macro's own, from signoff/macro.toml in the same run (The macro).
 
 | Figure | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | VOUT at reset code, 0.1 mA / 20 mA | 1.164 to 1.236 V (tt 1.188 to 1.212 V) | 1.2001 / 1.2000 V | 1.1999 / 1.1999 V | 1.2002 / 1.2001 V |
-| droop, 0.1 to 20 mA in 100 ns | ≤ 150 mV | 95.1 mV | 82.9 mV (83.7) | 124.9 mV |
-| overshoot, 20 to 0.1 mA | ≤ 150 mV | 70.5 mV | 54.7 mV | 120.1 mV |
-| droop / overshoot, 8 mismatch samples | ≤ 150 mV (own rows) | 96.7 / 74.4 mV | | |
-| droop / overshoot, ten edges at 1 MHz | ≤ 150 mV (own rows) | 95.1 / 63.7 mV | 82.8 / 47.5 mV (83.7 / 47.8) | 124.9 / 125.4 mV |
-| recovery to 10 mV, rising edge | ≤ 1000 ns | 343 ns (333) | 322 ns (307) | 378 ns (373) |
-| recovery to 10 mV, falling edge | ≤ 1000 ns | 138 ns | 152 ns | 199 ns |
-| recovery, falling edge, VAUX 3.6 V | ≤ 1000 ns (own row) | | 148 ns (128) | |
-| phase margin, 0.1 mA / 20 mA | ≥ 45° | 73.0° / 93.5° (74.7° / 95.2°) | 74.2° / 95.9° (76.5° / 97.8°) | 71.6° / 90.5° (72.9° / 91.9°) |
-| loop gain at 10 Hz, worst load | ≥ 60 dB (own row) | 69.8 dB | 68.5 dB (69.4) | 71.7 dB |
+| droop, 0.1 to 20 mA in 100 ns | ≤ 150 mV | 96.8 mV (95.1) | 84.4 mV (82.9) | 126.6 mV (124.9) |
+| overshoot, 20 to 0.1 mA | ≤ 150 mV | 71.7 mV (70.5) | 55.7 mV (54.7) | 120.9 mV |
+| droop / overshoot, 8 mismatch samples | ≤ 150 mV (own rows) | 98.3 / 75.6 mV (96.7 / 74.4) | | |
+| droop / overshoot, ten edges at 1 MHz | ≤ 150 mV (own rows) | 96.7 / 64.9 mV (95.1 / 63.7) | 84.4 / 48.4 mV (82.8 / 47.5) | 126.6 / 125.5 mV (124.9 / 125.4) |
+| recovery to 10 mV, rising edge | ≤ 1000 ns | 342 ns | 321 ns | 377 ns |
+| recovery to 10 mV, falling edge | ≤ 1000 ns | 169 ns (138) | 155 ns (152) | 197 ns (199) |
+| recovery, falling edge, VAUX 3.6 V | ≤ 1000 ns (own row) | | 152 ns (148) | |
+| phase margin, 0.1 mA / 20 mA | ≥ 45° | 72.6° / 93.2° | 73.9° / 95.5° | 71.3° / 90.2° |
+| loop gain at 10 Hz, worst load | ≥ 60 dB (own row) | 69.8 dB | 68.5 dB | 71.7 dB |
 | loop gain at 10 Hz, 20 mA, 20 mismatch samples | ≥ 60 dB (own row) | | | 70.0 dB |
 | output noise, 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms (stretch 40) | 33.5 µVrms | 30.4 µVrms | 39.0 µVrms |
-| PSR at 1 kHz, 1.45 V, 20 mA | ≥ 40 dB | 81.3 dB | 82.6 dB | 77.6 dB (75.1) |
+| PSR at 1 kHz, 1.45 V, 20 mA | ≥ 40 dB | 81.3 dB | 82.6 dB | 77.6 dB |
 | PSR at 100 kHz, 1.45 V, 20 mA | stretch ≥ 25 dB | 41.5 dB | 42.8 dB | 38.6 dB |
 | quiescent current, both rails, 0.1 mA | ≤ 250 µA | 182.4 µA | not required | not required |
-| error after trim | ≤ 0.5% | 0.143% (0.176) | 0.145% (0.189) | 0.147% (0.177) |
-| error before trim, reported only | none | 0.269% (0.243) | 0.267% (0.275) | 0.261% (0.284) |
+| error after trim | ≤ 0.5% | 0.142% | 0.144% | 0.147% |
+| error before trim, reported only | none | 0.269% | 0.267% | 0.261% |
 | start-up peak, 10 µs ramps, VIN first / VAUX first | ≤ 1.32 V | 1.201 / 1.205 V | 1.201 / 1.205 V | 1.201 / 1.205 V |
-| start-up peak, 1 µs ramps, VIN first / VAUX first | ≤ 1.32 V (own row) | 1.209 / 1.223 V | 1.211 / 1.214 V | 1.202 / 1.236 V |
-| start-up peak, VIN first, 20 mA load, 1 µs / 10 µs ramps | ≤ 1.32 V (own row) | 1.208 / 1.201 V | 1.210 / 1.201 V | 1.201 / 1.201 V |
-| start-up peak, VAUX first, register at code 31 | ≤ 1.32 V (own row) | | | 1.254 V |
+| start-up peak, 1 µs ramps, VIN first / VAUX first | ≤ 1.32 V (own row) | 1.210 / 1.221 V | 1.217 / 1.213 V | 1.202 / 1.236 V |
+| start-up peak, VIN first, 20 mA load, 1 µs / 10 µs ramps | ≤ 1.32 V (own row) | 1.209 / 1.201 V | 1.215 / 1.201 V | 1.201 / 1.201 V |
+| start-up peak, VAUX first, register at code 31 | ≤ 1.32 V (own row) | | | 1.254 V, code 31 read back |
 | start-up peak, VAUX first, 12 mismatch samples | ≤ 1.32 V (own row) | 1.206 V | | |
 | start-up settling, 20 to 40 µs after the later ramp | ≤ 1% | 0% | 0% | 0% |
 | VOUT 40 µs after the later ramp, every ramp and load | 1.164 to 1.236 V (own rows) | 1.200 V | 1.200 V | 1.200 V |
-| pass VGS and VGD peak in start-up | ≤ 3.3 V (own rows) | 0.87 V | 0.97 V | 0.74 V |
-| VOUT after a VIN dropout and reload | ≤ 0.05% (own row) | 0.006% | 0.009% (0.008) | 0.004% |
+| pass VGS and VGD peak in start-up | ≤ 3.3 V (own rows) | 0.87 V | 0.97 V | 0.73 V |
+| VOUT after a VIN dropout and reload | ≤ 0.05% (own row) | 0.006% | 0.009% | 0.004% |
 | trim span, code 0 / code 31 against code 16 | ±4% | −4.03 / +4.09% | −4.03 / +4.09% | −4.02 / +4.08% |
 | trim step, smallest / largest | 0.2 to 0.3% (own rows) | 0.242 / 0.282% | 0.242 / 0.283% | 0.242 / 0.281% |
-| highest pass gate from the EA, loop open | ≥ 2.55 V (own row) | 2.68 V (2.64) | 2.67 V (2.63) | 2.67 V (2.62) |
-| EA output headroom at the 20 mA gate | ≥ 0.1 V (own rows) | 0.477 V (0.436) | 0.304 V (0.299; 0.210 V at 110 °C) | 0.571 V (0.521) |
+| highest pass gate from the EA, loop open | ≥ 2.55 V (own row) | 2.68 V | 2.67 V | 2.67 V |
+| EA output headroom at the 20 mA gate | ≥ 0.1 V (own rows) | 0.477 V | 0.304 V (0.210 V at 110 °C) | 0.571 V |
 | push-pull idle current, PMOS / NMOS side | ≤ 0.15 µA (own rows) | 0.078 / 0.085 µA | 0.068 / 0.092 µA | 0.082 / 0.075 µA |
 | push-pull idle, 20 mismatch samples, PMOS / NMOS | ≤ 0.15 µA (own rows) | 0.086 / 0.107 µA | | |
 | push-pull peak current, lifting / pulling the gate | ≥ 60 µA (own rows) | 142 / 85.3 µA | 139 / 114 µA | 72.9 / **39.5 µA, unmet** |
-| gate's first 20 mV rise after the load edge starts | stretch ≤ 5 ns | **9.6 ns, unmet** | **9.4 ns, unmet** | **10.6 ns, unmet** (10.5) |
+| gate's first 20 mV rise after the load edge starts | stretch ≤ 5 ns | **9.7 ns, unmet** (9.6) | **9.5 ns, unmet** (9.4) | **10.8 ns, unmet** (10.6) |
 | SVSA gain at 10 MHz | ≥ 8 (own row) | 10.20 | 11.52 | 8.79 |
-| own rules on the eight drawn blocks: LU.b, wide-metal spacing, junctions on gp and gn | 0 (own rows) | 0 | | |
-| model against transistors, integrated noise at 20 mA | ≤ 2 dB | 0.005 dB (0.008) | 0.005 dB (0.008) | 0.005 dB (0.008) |
+| own rules on the eight drawn blocks and the whole macro: LU.b, wide-metal spacing, junctions on gp and gn | 0 (own rows) | 0 | | |
+| model against transistors, integrated noise at 20 mA | ≤ 2 dB | 0.005 dB | 0.005 dB | 0.005 dB |
 | error after trim, worst of 10000 model draws | ≤ 0.5% (own row) | 0.172% | 0.169% | 0.175% |
 | trim step in the model, smallest / largest | 0.2 to 0.3% (own rows) | 0.242 / 0.282% | 0.242 / 0.283% | 0.242 / 0.281% |
+| whole extracted macro, larger of droop and overshoot (signoff/macro.toml) | ≤ 150 mV (own row) | 97.0 mV | 84.8 mV | 127.0 mV |
 
-With the drawn pass device and its lumped resistors in and the other new blocks still schematic, the fast_hot load step gave 124.8 mV of droop and 119.8 mV of overshoot and the load train 124.8 and 125.1 mV (`signoff sim signoff/picorail.toml loadstep` and `loadtrain --corner fast_hot`), against 125.5, 119.0, 125.5 and 124.3 mV in the run of c8901a6. The phase margins fell by 1.3 to 2.3°. The gate now carries the pass device's extracted gate rail, about 0.53 pF where the estimate had 0.1 pF, and we have not separated that from the other blocks' extractions. The open-loop gate and the EA headroom rows rose with the redrawn clamp, whose knee they read (design notes, the rest drawn).
+The load steps rose by 1 to 2 mV with the wires between blocks taken from the top cell's extraction, which put 23 to 25 fF on each bias line of the spike path and 23 fF on sv where the estimates had 5 and 10 fF (design notes, the macro assembled). The recovery after the falling edge at tt rose from 138 to 169 ns in the same change, and the whole macro's own extraction gives 166 ns there (`signoff sim signoff/macro.toml macro_loadstep --corner tt`).
 
-The rest of the spike path's rows (SVSA gain, transconductance, gp and gn swing beyond the rails) are in doc/spike_path.md. `make crossings` ran each block's shortest bench and the whole-regulator benches, with the EA, SVSA and push-pull extracted and the other blocks schematic, at the four crossings of process, temperature and rails that no corner holds; doc/crossings.md records every figure and the command that made it. The droop and overshoot there were at most 128.3 and 124.2 mV (fast process, 110 °C, both rails low). The crossings were not rerun with all eight blocks drawn, which is listed. The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate. The six planted faults are caught: positive feedback at the EA (vout_typical), a wrong reset code in the register (logic_bench), a divider unit at half width in its schematic and layout together (model_step_max, 0.507% at tt), a missing drain via in the EA layout (its LVS), a divider unit at half width in the layout alone (its LVS) and the pass device's farthest rows left without their vias to the buses (pass_pin_drop, 6.68 mV against 5 mV).
+The rest of the spike path's rows (SVSA gain, transconductance, gp and gn swing beyond the rails) are in doc/spike_path.md. `make crossings` ran each block's shortest bench and the whole-regulator benches, with the EA, SVSA and push-pull extracted and the other blocks schematic, at the four crossings of process, temperature and rails that no corner holds; doc/crossings.md records every figure and the command that made it. The droop and overshoot there were at most 128.3 and 124.2 mV (fast process, 110 °C, both rails low). The crossings were not rerun with all eight blocks drawn, which is listed. The trim register's Icarus benches pass (0 failures, 0 unknown outputs after reset), and the stock OpenROAD flow routes it with no violation and slacks of at least 9.6 ns (setup) and 0.22 ns (hold) at the slow and fast corners with a 5% derate. The seven planted faults are caught: positive feedback at the EA (vout_typical), a wrong reset code in the register (logic_bench), a divider unit at half width in its schematic and layout together (model_step_max, 0.507% at tt), a missing drain via in the EA layout (its LVS), a divider unit at half width in the layout alone (its LVS), the pass device's farthest rows left without their vias to the buses (pass_pin_drop, 6.68 mV against 5 mV) and the macro's fb wire drawn beside the divider's output line (the macro's LVS).
 
-What is not met or not built is listed in signoff/pending, which CI prints: the push-pull's pull-down peak at fast_hot, the spike path's 5 ns delay budget, two figures at one crossing (the pull-down peak again, and the EA's open-loop gate, which reads the clamp there) and the crossings not rerun, the pass device's resistance extraction, which has no corner, the assembled macro and the modes.
+What is not met or not built is listed in signoff/pending, which CI prints: the push-pull's pull-down peak at fast_hot, the spike path's 5 ns delay budget, two figures at one crossing (the pull-down peak again, and the EA's open-loop gate, which reads the clamp there) and the crossings not rerun, the pass device's resistance extraction, which has no corner, and the modes.
 
 ## Drawn blocks
 
@@ -93,6 +94,28 @@ Every analog block is drawn by a short Magic script in layout/ from the kit's de
 
 The blocks come to 0.0544 mm² before they are assembled. The resistance extraction uses one set of sheet and via resistances at every corner, so the pass device's drop reads the same at all three; that is listed, with the via count against the process specification's largest via resistances (0.21 Ω to the farthest finger, 4.2 mV at 20 mA) as the check that stands in. The pictures are made by `make layout-plots`. What moved between schematic and extraction, and why, is in doc/design_notes.md (drawn core, the rest drawn).
 
+## The macro
+
+The top cell picorail is drawn by layout/picorail.tcl, which places the eight blocks and the trim register's routed GDS from the flow and joins them with wires placed segment by segment on named tracks: Metal5 tracks in the channel between the left column and the core, reached by Metal4 stubs from the blocks' pins. The pass device stands at the left edge, which carries vin and vout on TopMetal2 pins 20 µm long and 10 µm wide over the ends of its TopMetal1 buses. The compensation, clamp and bias sit above it in the left column, the push-pull stage and the EA on the other side of the channel, and the SVSA, the register and the divider beyond them. The gate leaves the pass device's gate rail for its own 1 µm track in the channel, which the compensation, the clamp, the push-pull stage and the EA reach by short stubs. vsense has a wire of its own from its pin at the right edge to the SVSA's tap and the divider, which shares no segment with vout. gnd and vaux come in on 6 µm TopMetal2 straps at the left edge and reach every block through 2 µm Metal5 tracks and 1 µm stubs. The signal pins vref, ibias, trim_code4 to trim_code0, trim_load and trim_rst_n are on TopMetal2 at the top edge. The macro is 325.75 × 243.0 µm, 0.0792 mm² against the 0.08 mm² of the plan, of which the blocks take 0.0544 mm² and the register 0.0022 mm².
+
+![The macro and its pins](doc/layout_picorail.png)
+
+signoff/macro.toml lists the top cell alone with its layout and LEF: the kit's DRC deck, LVS of the whole macro against circuits/picorail.spice with the eight blocks' schematics and the register's netlist, the LEF check and the extraction all run on the assembled macro. It signs off on one flat capacitance extraction of the macro (`extracted =`, which signoff matches against the schematic and holds to Magic's capacitance): Magic's netlist of the whole macro with its 1210 fingers merged into 376 devices by layout/merge_fingers.py, and the pass device's lumped pin-to-finger resistors from its own resistance extraction by layout/pass_lumped.py. Its one row is the load step's larger excursion, droop or overshoot, on that netlist at every corner (macro_loadstep, benches/macro_loadstep.sp, with the sources of the whole-regulator load step). One load step at tt took 102 s of ngspice on one core, against 57 s for the whole-regulator load step on the blocks' extractions (design notes, the macro assembled). In the CI run of commit 4e92bdd (`taskset -c 2-7 bash .ci/run` on a clean clone, the same figures as `signoff run signoff/macro.toml -j 3` at commit dc79d31) the macro read:
+
+| Corner | Droop | Overshoot | Row: larger of the two ≤ 150 mV |
+|---|---|---|---|
+| tt | 97.05 mV | 71.86 mV | 97.05 mV |
+| slow_cold | 84.80 mV | 55.91 mV | 84.80 mV |
+| fast_hot | 126.95 mV | 120.22 mV | 126.95 mV |
+
+The same configuration plants one fault, the fb wire drawn 2.4 µm below the divider's output line as the first draw had it (tests/faults/macro_fb_off_divider.patch), which its LVS catches. layout/rules.py measures LU.b and the wide-metal spacing rules on the whole macro as well (rows lu_b_macro and wide_metal_macro of picorail.toml, zero). The wire estimates between blocks in circuits/picorail.spice are the top's extraction less the blocks' own, as `make top-wires` prints them (layout/top_wires.py), and with them the whole-regulator load step at tt reads within 0.3 mV of the macro's.
+
+The register is the routed design: `make netlist` runs the stock flow once and writes its SPICE from the flow's final Verilog (flow/spice_netlist.py, fill cells dropped, the clock tree's dummy load given an output net of its own) into build/trim_reg, beside a copy of its final GDS. That one netlist serves circuits/picorail.spice, the macro's LVS and the register's transistor-level run (make logic-spice), and it holds 19 buf_1, 5 dfrbpq_1, 1 inv_1 and 6 inv_2 cells.
+
+### Views for an integrator
+
+An integrator takes four views of the macro, which share one pin list: the ports of the picorail subcircuit in circuits/picorail.spice. The GDS and the LEF abstract are built by `make` into build/layout/picorail.gds and build/layout/picorail.lef and are never committed. The LEF marks vin, vout and vaux as power pins and gnd as ground, and layout/lef_pins.py checks its pins against the subcircuit's ports each time the macro is drawn. views/picorail.sv is a blackbox module for the chip's netlist, in which every supply and analog pin is an inout and the trim pins are single-bit inputs named as in the LEF (trim_code4 to trim_code0, trim_load, trim_rst_n); a test reads it with Yosys and compares its ports with the subcircuit's. views/picorail.sym is an xschem symbol for the chip's schematic and is found once views/ is on xschem's library path. It writes the instance in the subcircuit's pin order, which a test checks by netlisting a placed copy with xschem in batch mode, but it defines no subcircuit of its own, so the chip's SPICE deck must include the macro's netlist (circuits/picorail.spice for the schematic, build/layout/picorail.spice for the extraction).
+
 ## Model and datasheet
 
 picorail/model.py models the output noise and the VOUT error from block runs, and the bench `model` (picorail/modelbench.py) builds it at each corner through the same netlist as the transistors. Each block is held at the whole regulator's operating point, its admittance at its ports comes from .ac and its noise current from .noise, and the blocks are joined by their nodal equations. The model's integrated noise agrees with the transistors' within 0.006 dB at every corner with all eight blocks extracted (CI run of e4117cd), and it gives each source's share: the EA 26.3 µVrms, the divider 20.1 µVrms and the spike path 5.0 µVrms at tt in the earlier run with the core extracted (model notes). Its VOUT error follows the divider's tap ratios at the corner's temperature, the EA's input error at both loads, the VAUX and VIN terms of the network and the offset spread from the kit's mismatch coefficients, and it runs the trim procedure on 10000 draws. `make records` runs the long records on the model (doc/records.md): the trim yield over 100000 draws, all 32 codes at −20, 27 and 110 °C, the noise and PSR spectra at every corner, and the model's spread against the trim bench's own mismatch samples. The datasheet (doc/datasheet.md) gives the pins, the operating conditions, every figure with its worst corner and source, the main curves and the trim procedure for a test engineer.
@@ -106,7 +129,7 @@ bash .ci/run        # sets up, builds, tests, and runs signoff on every configur
 make setup test     # sets up, then the tests alone: pytest and the Icarus and ngspice benches of the trim register
 ```
 
-`make layout` draws the eight analog blocks and writes their merged extractions into build/layout, which every bench of the whole regulator needs. `make records` runs the model's long records and the trim bench's mismatch samples into doc/records.md and the noise, PSR and trim plots. `make datasheet-plots` runs the load step, loop and start-up benches for the datasheet's other plots. `python3 -m picorail.trim 8:VOUT8 24:VOUT24` is the trim procedure for a tester (datasheet, Trim procedure). `make sim BENCH=loadstep CORNER=fast_hot` runs one bench at one corner while designing. `make crossings` runs each block's shortest bench and the whole-regulator benches at the crossings of the specification's ranges and writes doc/crossings.md (12.6 minutes on 3 jobs, outside CI). `make spike-stimulus` remakes the spike block bench's sense waveform from a fast_hot load step.
+`make layout` draws the eight analog blocks and writes their merged extractions into build/layout, which every bench of the whole regulator needs, then draws the macro and writes its GDS, its LEF abstract and its flat extraction there; `make` with no target builds the register's netlist and does the same. `make top-wires` prints the wiring capacitance that the top cell adds between blocks. `make records` runs the model's long records and the trim bench's mismatch samples into doc/records.md and the noise, PSR and trim plots. `make datasheet-plots` runs the load step, loop and start-up benches for the datasheet's other plots. `python3 -m picorail.trim 8:VOUT8 24:VOUT24` is the trim procedure for a tester (datasheet, Trim procedure). `make sim BENCH=loadstep CORNER=fast_hot` runs one bench at one corner while designing. `make crossings` runs each block's shortest bench and the whole-regulator benches at the crossings of the specification's ranges and writes doc/crossings.md (12.6 minutes on 3 jobs, outside CI). `make spike-stimulus` remakes the spike block bench's sense waveform from a fast_hot load step.
 
 ## Sign-off
 
@@ -149,8 +172,9 @@ The trim register is supplied from vout, so it loses its code whenever VOUT coll
 | benches/ | ngspice decks and the register's Icarus benches |
 | picorail/ | the trim procedure, the trim bench, the model and its bench, the long records, the datasheet plots and the measurement code |
 | flow/ | OpenROAD configuration and scripts for trim_reg |
-| layout/ | one Magic script per drawn block, draw.tcl with the set-up and drawing helpers they source, the resistor-layer, finger-merge and lumped pass-resistor steps, the rule script and the picture script |
-| signoff/ | picorail.toml, one configuration per drawn block, the copies of the locked limits, pending |
+| layout/ | one Magic script per drawn block and picorail.tcl for the top cell, draw.tcl with the set-up and drawing helpers they source, the resistor-layer, finger-merge and lumped pass-resistor steps, the top's wire capacitance, the LEF pin check, the rule script and the picture script |
+| views/ | the integrator's blackbox module (picorail.sv) and xschem symbol (picorail.sym) |
+| signoff/ | picorail.toml, one configuration per drawn block, macro.toml for the assembled macro, the copies of the locked limits, pending |
 | crossings/ | the crossings harness, which writes its configuration into build/crossings |
 | tests/ | pytest cases, tests/cases/ (own inputs), tests/faults/ (deliberate-bug patches) |
 | doc/ | datasheet, design notes, the review table, the spike path, the model, the crossings and long records, and the plots |

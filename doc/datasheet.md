@@ -2,7 +2,7 @@
 
 picorail is a capacitor-less low-dropout regulator for IHP SG13G2 that gives a PLL a quiet, trimmed 1.2 V rail from a 1.45 to 1.65 V input. An sg13_hv NMOS source follower carries the load current. Its gate is driven from a 3.0 to 3.6 V auxiliary rail by a folded-cascode error amplifier, and a spike-voltage-sampling path lifts or pulls the gate within nanoseconds of a load edge. The output needs no external capacitor. It holds a 50 pF on-chip load through steps between 0.1 and 20 mA with 100 ns edges. A 5-bit divider trims VOUT over ±4% in 0.26% steps, and a register of the kit's standard cells, supplied from VOUT, holds the code.
 
-Every analog block is drawn and extracted, and every figure below from the whole regulator is simulated on the eight extractions. The blocks are not assembled into one macro yet, so the wires between them are still estimates, and the register is the netlist that Yosys writes.
+The macro is 325.75 × 243.0 µm (0.0792 mm²). Every analog block is drawn and extracted, and every figure below from the whole regulator is simulated on the eight extractions, with the wires between blocks as the top cell's extraction gives them and the register as routed. The assembled macro's own load step, on one flat extraction of the whole layout, is under Macro.
 
 | Block | Size | Area |
 |---|---|---|
@@ -15,6 +15,8 @@ Every analog block is drawn and extracted, and every figure below from the whole
 | bias | 64.9 × 31.8 µm | 2066 µm² |
 | divider | 72.0 × 72.7 µm | 5231 µm² |
 | all eight, before assembly | | 0.0544 mm² |
+| trim register, routed | 46.9 × 46.9 µm | 2195 µm² |
+| the macro, assembled | 325.75 × 243.0 µm | 0.0792 mm² |
 
 ## Pins
 
@@ -33,6 +35,33 @@ Every analog block is drawn and extracted, and every figure below from the whole
 
 The register is supplied from vout, so it loses its code whenever VOUT collapses, for example when VIN drops out while VAUX stays up. trim_rst_n must be held low through every VOUT ramp and released once VOUT has settled, and the stored code must then be written again (code on trim_code, one trim_load pulse). Code 16 gives 1.2 V within the untrimmed spread below. The digital pins are static except while a code is loaded. The rails may ramp in either order. vsense must be joined to vout at the load, because the loop and the spike path regulate the sense point.
 
+## Macro
+
+The pins are on TopMetal2 (coordinates in µm from the macro's lower left corner, from the LEF that `make` writes). vin and vout lie over the ends of the pass device's buses; join each to its supply with TopMetal2 at least as wide as the pin.
+
+![Macro and pin map](layout_picorail.png)
+
+| Pin | Edge | Rectangle (x0, y0, x1, y1) | LEF use |
+|---|---|---|---|
+| vout | left | 0, 0, 20, 10 | power |
+| vin | left | 0, 72.2, 20, 82.2 | power |
+| gnd | left | 0, 96, 70.55, 102 | ground |
+| vaux | left | 0, 120, 73.55, 126 | power |
+| ibias | top | 80.6, 240, 82.6, 243 | signal |
+| vref | top | 91.6, 240, 93.6, 243 | signal |
+| trim_code4 to trim_code0 | top | x0 from 156 (trim_code4) to 172 (trim_code0) in steps of 4, each 2 wide, y 240 to 243 | signal |
+| trim_rst_n | top | 176, 240, 178, 243 | signal |
+| trim_load | top | 180, 240, 182, 243 | signal |
+| vsense | right | 321.75, 216, 325.75, 218 | signal |
+
+The load step on the whole macro, one flat capacitance extraction of the assembled layout with the pass device's lumped resistors, 0.1 to 20 mA and back in 100 ns on 50 pF (signoff/macro.toml in the CI run of commit 4e92bdd, `taskset -c 2-7 bash .ci/run` on a clean clone; a run of the same configuration at commit dc79d31 gave the same figures):
+
+| Corner | Droop | Overshoot | Limit |
+|---|---|---|---|
+| tt | 97.05 mV | 71.86 mV | 150 mV each |
+| slow_cold | 84.80 mV | 55.91 mV | 150 mV each |
+| fast_hot | 126.95 mV | 120.22 mV | 150 mV each |
+
 ## Operating conditions
 
 | Condition | Range |
@@ -46,7 +75,7 @@ The register is supplied from vout, so it loses its code whenever VOUT collapses
 
 ## Electrical characteristics
 
-The transistor figures are from `signoff run signoff/picorail.toml` in the CI run of commit e4117cd (`taskset -c 2-7 bash .ci/run` on a clean clone, 2026-12-25), with all eight analog blocks from their extracted layouts (extracted). Model figures are from the bench `model` in the same run. Each figure is the worst over the corners tt (1.55 V, 3.3 V, 27 °C), slow_cold (ss, 1.45 V, 3.0 V, −20 °C, worst-case passives) and fast_hot (ff, 1.65 V, 3.6 V, 110 °C, best-case passives), and the worst corner is named.
+The transistor figures are from `signoff run signoff/picorail.toml` in the CI run of commit 4e92bdd (`taskset -c 2-7 bash .ci/run` on a clean clone, 2026-12-25), with all eight analog blocks from their extracted layouts, the register as routed and the wires between blocks from the top cell's extraction (extracted). The whole macro's figure is from signoff/macro.toml in the same run, on one flat extraction of the assembled layout (macro). Model figures are from the bench `model` in the same run. Each figure is the worst over the corners tt (1.55 V, 3.3 V, 27 °C), slow_cold (ss, 1.45 V, 3.0 V, −20 °C, worst-case passives) and fast_hot (ff, 1.65 V, 3.6 V, 110 °C, best-case passives), and the worst corner is named.
 
 | Parameter | Condition | Limit | Worst | At | Source |
 |---|---|---|---|---|---|
@@ -57,11 +86,11 @@ The transistor figures are from `signoff run signoff/picorail.toml` in the CI ru
 | VOUT sigma before trim | EA offset and string | none | 0.131% | fast_hot | model |
 | trim range | code 0 and 31 against code 16 | beyond ±4% | −4.02 / +4.08% | fast_hot | extracted (divider) |
 | trim step | between neighbouring codes | 0.2 to 0.3% | 0.242 to 0.283% | slow_cold | extracted (divider) |
-| droop | 0.1 to 20 mA in 100 ns, 50 pF | ≤ 150 mV | 124.9 mV | fast_hot | extracted |
-| overshoot | 20 to 0.1 mA in 100 ns | ≤ 150 mV | 120.1 mV | fast_hot | extracted |
-| droop, 8 mismatch samples | tt | ≤ 150 mV | 96.7 mV | tt | extracted |
-| recovery to 10 mV | after either edge | ≤ 1 µs | 378 ns | fast_hot | extracted |
-| phase margin | 0.1 and 20 mA, total loop with the spike path | ≥ 45° | 71.6° | fast_hot | extracted |
+| droop | 0.1 to 20 mA in 100 ns, 50 pF | ≤ 150 mV | 126.6 mV | fast_hot | extracted |
+| overshoot | 20 to 0.1 mA in 100 ns | ≤ 150 mV | 120.9 mV | fast_hot | extracted |
+| droop, 8 mismatch samples | tt | ≤ 150 mV | 98.3 mV | tt | extracted |
+| recovery to 10 mV | after either edge | ≤ 1 µs | 377 ns | fast_hot | extracted |
+| phase margin | 0.1 and 20 mA, total loop with the spike path | ≥ 45° | 71.3° | fast_hot | extracted |
 | loop gain at 10 Hz | 0.1 and 20 mA | ≥ 60 dB | 68.5 dB | slow_cold | extracted |
 | output noise | 10 Hz to 1 MHz, 20 mA | ≤ 80 µVrms | 39.0 µVrms | fast_hot | extracted |
 | output noise, model against transistors | same | ≤ 2 dB | 0.005 dB | every corner | model |
@@ -73,16 +102,17 @@ The transistor figures are from `signoff run signoff/picorail.toml` in the CI ru
 | start-up peak | 1 µs ramps, either order | ≤ 1.32 V | 1.236 V | fast_hot | extracted |
 | start-up settling | 20 to 40 µs after the later ramp | ≤ 1% | 0% | every corner | extracted |
 | pass VGS, VGD in start-up | every ramp | ≤ 3.3 V | 0.97 V | slow_cold | extracted |
+| droop and overshoot, whole macro | one flat extraction of the assembled macro | ≤ 150 mV | 127.0 / 120.2 mV | fast_hot | macro |
 
-Two figures of the spike path are below their own targets: the push-pull's pull-down peak is 39.5 µA at fast_hot against 60 µA, and the gate first rises 20 mV 9.4 to 10.6 ns into the load edge against a stretch target of 5 ns. The droop and overshoot that they serve are met. Both are listed in signoff/pending.
+Two figures of the spike path are below their own targets: the push-pull's pull-down peak is 39.5 µA at fast_hot against 60 µA, and the gate first rises 20 mV 9.5 to 10.8 ns into the load edge against a stretch target of 5 ns. The droop and overshoot that they serve are met. Both are listed in signoff/pending.
 
 ## Typical curves
 
-The load transient at the three corners, from `make datasheet-plots` (signoff sim loadstep at tt, slow_cold and fast_hot, extracted):
+The load transient at the three corners, from `make datasheet-plots` at commit 4e92bdd (signoff sim loadstep at tt, slow_cold and fast_hot, extracted):
 
 ![Load transient](plot_load_transient.png)
 
-Loop gain and phase at 0.1 and 20 mA, tt (signoff sim loop, extracted):
+Loop gain and phase at 0.1 and 20 mA, tt (signoff sim loop in the same `make datasheet-plots`, extracted):
 
 ![Loop gain](plot_loop.png)
 
@@ -92,7 +122,7 @@ Output noise density and PSR from VIN at 20 mA, transistors against the model, f
 
 ![PSR](plot_psr.png)
 
-Start-up with VIN first and VAUX first, 10 µs ramps, tt (signoff sim startup, extracted):
+Start-up with VIN first and VAUX first, 10 µs ramps, tt (signoff sim startup in the same `make datasheet-plots`, extracted):
 
 ![Start-up](plot_startup.png)
 

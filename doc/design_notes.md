@@ -191,6 +191,17 @@ The pass device's vias are set from resistance. Per side there are 6612 contacts
 - **Every trim run got slower with all eight blocks extracted.** One trim condition at tt (110 °C, 1.45 V, no mismatch) took 99 s against 76 s with only the core extracted, run side by side on one core each, and the check run took the same 4917 time points, so the cost is per step. Run again with one block at a time back on its schematic, the check run took 50 s without the divider's extraction against 73 s with all eight, and 58 to 66 s without the pass device, bias, compensation or clamp; these runs shared the machine with a CI run, so they rank the blocks rather than measure them. The 2-core CI run met its 100 minutes with 21 s to spare (README, Sign-off).
 - **make deleted the divider's GDS.** Built alone through the pattern rules, the GDS was an intermediate file and make removed it after the netlist. Every block is now named in LAYOUT_BLOCKS.
 
+## The macro assembled
+
+The figures here are from `signoff run signoff/macro.toml -j 3` and from `signoff sim signoff/picorail.toml loadstep --corner tt` at commit dc79d31, unless a note names another run.
+
+- **The routed register has a cell with an open output.** Clock-tree synthesis leaves a dummy load, clkload0, whose output drives nothing, so the netlist written from the flow's final Verilog had no net for it and Yosys's JSON gave it none. flow/spice_netlist.py names such an output after its cell (Xclkload0_Y), with the pin's direction read from the Liberty cells that Yosys loads as blackboxes, and drops the fill cells, which have no transistors. The routed register has 19 buf_1, 5 dfrbpq_1, 1 inv_1 and 6 inv_2 against the Yosys netlist's cells, so sg13g2_inv_2 joined the cell list. On it the code-31 start-up at tt peaked at 1.254 V and read back code 31, and the trim bench's worst trimmed error at tt was 0.1425%, the same as on the Yosys netlist.
+- **LVS refuses the wire estimates.** The macro's LVS compares the picorail subcircuit, and an ideal capacitor inside it fails there. The estimates moved out of the subcircuit onto the nets of XDUT (`Cwgate xdut.gate 0 31f`), which ngspice reaches by their dotted names; the load step at tt read the same droop to 0.001 mV. A test holds every deck that reads the circuit to one instance named XDUT.
+- **fb missed the divider's output line.** The first draw of the top cell dropped the fb wire onto the divider 2.4 µm below its Metal3 output line, and the macro's LVS found fb in two pieces, the divider's tap and the EA's inverting input. The wire now lands on the line, and the slip is the macro's planted fault (tests/faults/macro_fb_off_divider.patch, caught by LVS).
+- **The wire estimates were small for the bias lines and the sense nets.** The top's extraction less the blocks' own (`make top-wires`) gave 30.9 fF on the gate against the 50 fF estimate, 15.9 fF on fb against 10, 22.6 and 14.8 fF on sv and svf against 10, and 22.7 to 25.4 fF on the four bias sinks against 5, because those run the length of the channel beside the core on Metal5 tracks. With the extracted values the load step at tt read 96.76 mV of droop and 71.69 mV of overshoot (95.10 and 70.48 mV on the estimates), and the whole macro's own extraction 97.05 and 71.86 mV, so the whole-regulator benches now come within 0.3 mV of the macro at tt.
+- **The macro's load step takes twice as long.** The flat extraction holds 938 devices after 1210 fingers merged into 376, and 6958 capacitors, 5570 of them couplings, among them the divider string's, which the divider's own netlist folds to gnd. One load step at tt took 102 s of ngspice on one core against 57 s for the whole-regulator load step on the blocks' extractions, so the macro's configuration runs the load step alone, at its three corners.
+- **The trim bench ran each die's trim again for every condition.** Each of its 8 mismatch samples a corner is checked at four conditions (two temperatures, two input voltages), and each condition first ran the trim search of its die by itself, though the search is set at the trim conditions and depends on the corner and the die alone. The search of one die now runs once, under a lock in the run's own folder, and the other conditions of that die read its record; a failed or garbled record is never shared. The check run prints every 20 ns where it printed every 5 ns: at tt it took 37 s against 50 s, and the windows' means moved by at most 4 µV (at 50 ns, 34 s and 17 µV).
+
 ## Model
 
 The model is described in "Model of noise and VOUT error". Its figures are from `signoff sim signoff/picorail.toml model --corner CORNER` on the extracted core.
