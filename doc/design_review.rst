@@ -164,8 +164,8 @@ Review of the plan for the whole macro
      - comes with the modes, which are not built; listed on the pending list
    * - CI no longer fits a 2-core machine (75 minutes before the rest was drawn, against 100)
      - medium to high
-     - the block configurations run beside the whole regulator's, the simulated divider carries no dummy resistors and its wiring capacitors are folded to gnd per net, the pass device's merged netlist carries one device and two resistors
-     - whole runs of e4117cd on clean clones, at once on disjoint cores: 2344 s on 6 cores and 5979 s on 2 (`taskset -c 0,1 bash .ci/run`), 21 s inside the 100 minutes, recorded in the README
+     - the block configurations run beside the whole regulator's, the simulated divider carries no dummy resistors and its wiring capacitors are folded to gnd per net, the pass device's merged netlist carries one device and two resistors, and the trim bench simulates each die's trim search once for its four check conditions
+     - whole runs of 4e92bdd on clean clones, at once on disjoint cores: 2015 s on 6 cores and 5296 s on 2 (`taskset -c 0,1 bash .ci/run`), 11.7 minutes inside the 100 minutes with the macro's configuration added, recorded in the README
    * - the routed register is not the netlist that Yosys writes, so the macro's LVS cannot match it
      - medium
      - the register's SPICE is written from the flow's final Verilog and serves the regulator, the macro's LVS and the register's transistor-level run

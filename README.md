@@ -79,7 +79,7 @@ What is not met or not built is listed in signoff/pending, which CI prints: the 
 
 ## Drawn blocks
 
-Every analog block is drawn by a short Magic script in layout/ from the kit's device generators (`make layout`), and every script sources layout/draw.tcl for its set-up and its rectangle and via helpers. The EA has a common-centroid input pair and interdigitated mirrors and cascodes with end dummies, the SVSA a common-centroid pair, and the push-pull and bias mirrors are built from one unit size. The pass device is six rows of 75 fingers with its vias set from resistance, the divider 456 identical units inside a ring of dummies with its turns and taps in metal, and the clamp's replica is one finger of the pass device's own geometry. Each block has its own configuration (signoff/BLOCK.toml), which holds its DRC (the kit's KLayout deck, zero errors), its LVS against the schematic (Magic and netgen, matched) and one row on its block bench. The whole regulator simulates all eight extractions with their wiring capacitance, after layout/merge_fingers.py has joined each device's fingers back into one multi-finger transistor. The pass device is also extracted with resistance, and the whole regulator carries that resistance as one lumped resistor a side. The divider's wiring capacitors are folded to gnd per net, in the whole regulator and in the divider's own configuration, since as couplings between string nodes they made every run 1.7 times slower. layout/rules.py measures LU.b and the wide-metal spacing rules on all eight blocks, and picorail.gate_nets counts the junctions on gp and gn in the extracted push-pull. Two planted layout slips are caught by LVS: a drain via of the EA's input pair left out, and a divider unit drawn at half width. A third, the pass device's farthest rows left without their vias to the buses, fails the pass device's drop row.
+Every analog block is drawn by a short Magic script in layout/ from the kit's device generators (`make layout`), and every script sources layout/draw.tcl for its set-up and its rectangle and via helpers. The EA has a common-centroid input pair and interdigitated mirrors and cascodes with end dummies, the SVSA a common-centroid pair, and the push-pull and bias mirrors are built from one unit size. The pass device is six rows of 75 fingers with its vias set from resistance, the divider 456 identical units inside a ring of dummies with its turns and taps in metal, and the clamp's replica is one finger of the pass device's own geometry. Each block has its own configuration (signoff/BLOCK.toml), which holds its DRC (the kit's KLayout deck, zero errors), its LVS against the schematic (Magic and netgen, matched) and one row on its block bench. The whole regulator simulates all eight extractions with their wiring capacitance, after layout/merge_fingers.py has joined each device's fingers back into one multi-finger transistor. The pass device is also extracted with resistance, and the whole regulator carries that resistance as one lumped resistor a side. The divider's wiring capacitors are folded to gnd per net, in the whole regulator and in the divider's own configuration, since as couplings between string nodes they made every run 1.7 times slower. layout/rules.py measures LU.b and the wide-metal spacing rules on all eight blocks and on the whole macro, and picorail.gate_nets counts the junctions on gp and gn in the extracted push-pull. Two planted layout slips are caught by LVS: a drain via of the EA's input pair left out, and a divider unit drawn at half width. A third, the pass device's farthest rows left without their vias to the buses, fails the pass device's drop row.
 
 | Block | Size | Area | Own row, tt / slow_cold / fast_hot | Picture |
 |---|---|---|---|---|
@@ -135,14 +135,16 @@ make setup test     # sets up, then the tests alone: pytest and the Icarus and n
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today.
 
-CI must finish within 30 minutes on 8 cores and 100 minutes on 2. The block configurations run beside the whole regulator's, one job each. Two whole runs of commit e4117cd on clean clones with an empty HOME ran at once on disjoint cores of this 8-core machine, so each slowed the other while both were running:
+CI must finish within 30 minutes on 8 cores and 100 minutes on 2. The eight block configurations and the macro's run beside the whole regulator's, one job each. Two whole runs of commit 4e92bdd on clean clones with an empty HOME ran at once on disjoint cores of this 8-core machine; the 2-core run started 45 s before the 6-core one, so each slowed the other for the 6-core run's 33.6 minutes:
 
 | Run | Cores | Wall time | Verdicts |
 |---|---|---|---|
-| `taskset -c 2-7 bash .ci/run` | 6 | 2344 s (39.1 minutes) | picorail SIGNOFF OPEN, the eight block configurations SIGNOFF PASS |
-| `taskset -c 0,1 bash .ci/run` | 2 | 5979 s (99.7 minutes) | the same, with the same 528 figures |
+| `taskset -c 2-7 bash .ci/run` | 6 | 2015 s (33.6 minutes) | picorail SIGNOFF OPEN (81 of 82 rows, spike_peak_down pending), the macro and the eight block configurations SIGNOFF PASS |
+| `taskset -c 0,1 bash .ci/run` | 2 | 5296 s (88.3 minutes) | the same, with the same 534 figures of the whole regulator and 3 of the macro |
 
-A whole `bash .ci/run` of 05757f9 (docs, plots and labels changed since e4117cd) on a clean clone, alone on all 8 cores, took 1449 s with the same verdicts. The 2-core run meets its 100 minutes with 21 s to spare, so the next work must make runs cheaper before it adds any. A trim check run, half of the CPU time, takes about 25% longer per time step than with only the core extracted, for the same 4917 time points, and of the blocks the divider's extraction costs the most (design notes, the rest drawn).
+A whole `bash .ci/run` alone on all 8 cores is recorded below once it has run.
+
+The 2-core run has 11.7 minutes to spare, where the run of e4117cd before the macro had 21 s. The trim bench now simulates each die's trim search once for its four check conditions and prints its check run every 20 ns (design notes, the macro assembled), which saves more than the macro's DRC, LVS, fault and three load steps cost: in the 6-core run the macro's DRC took 71 s, LVS 11 s, extraction 11 s, the fault 22 s and its load steps 730 s, run beside the whole regulator's benches. A trim check run, half of the CPU time, still takes about 25% longer per time step than with only the core extracted, and of the blocks the divider's extraction costs the most (design notes, the rest drawn).
 
 Python runs from a venv made on Debian's own interpreter with Debian's numpy, scipy, pytest and matplotlib, so that nothing depends on HOME.
 
