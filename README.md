@@ -142,7 +142,7 @@ CI must finish within 30 minutes on 8 cores and 100 minutes on 2. The eight bloc
 | `taskset -c 2-7 bash .ci/run` | 6 | 2015 s (33.6 minutes) | picorail SIGNOFF OPEN (81 of 82 rows, spike_peak_down pending), the macro and the eight block configurations SIGNOFF PASS |
 | `taskset -c 0,1 bash .ci/run` | 2 | 5296 s (88.3 minutes) | the same, with the same 534 figures of the whole regulator and 3 of the macro |
 
-A whole `bash .ci/run` alone on all 8 cores is recorded below once it has run.
+A whole `bash .ci/run` of 847bf7c (README and review table changed since 4e92bdd) on a clean clone with an empty HOME, alone on all 8 cores, took 1515 s (25.3 minutes) with the same verdicts and the same figures of the macro and of spike_peak_down.
 
 The 2-core run has 11.7 minutes to spare, where the run of e4117cd before the macro had 21 s. The trim bench now simulates each die's trim search once for its four check conditions and prints its check run every 20 ns (design notes, the macro assembled), which saves more than the macro's DRC, LVS, fault and three load steps cost: in the 6-core run the macro's DRC took 71 s, LVS 11 s, extraction 11 s, the fault 22 s and its load steps 730 s, run beside the whole regulator's benches. A trim check run, half of the CPU time, still takes about 25% longer per time step than with only the core extracted, and of the blocks the divider's extraction costs the most (design notes, the rest drawn).
 
