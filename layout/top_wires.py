@@ -14,49 +14,19 @@ import sys
 from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from merge_fingers import NetlistError, value  # noqa: E402
+from picorail import spicerun  # noqa: E402
 
 TOP = "picorail"
 
 
-def statements(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise NetlistError("a continuation line opens the netlist")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subcircuits(text):
-    """{name: (ports, body statements)} of every subcircuit in a netlist."""
-    found = {}
-    current = None
-    for line in statements(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise NetlistError(f"subcircuit {words[1]} opens inside {current}")
-            current = words[1]
-            if current in found:
-                raise NetlistError(f"subcircuit {current} is defined twice")
-            found[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif keyword == ".ends":
-            if current is None:
-                raise NetlistError(".ends with no subcircuit open")
-            current = None
-        elif current is not None:
-            found[current][1].append(line)
-    if current is not None:
-        raise NetlistError(f"subcircuit {current} has no .ends")
-    return found
+def cell(text, name):
+    """(ports, body statements) of one subcircuit, read by the regulator's own netlist reader."""
+    try:
+        return spicerun.subcircuit_ports(text, name), spicerun.subcircuit(text, name)
+    except spicerun.NetlistError as error:
+        raise NetlistError(str(error)) from error
 
 
 def net_capacitance(body):
@@ -78,11 +48,8 @@ def net_capacitance(body):
 
 def block_ports(circuit_text):
     """[(cell, {port: top net})] for each block the macro's subcircuit places."""
-    cells = subcircuits(circuit_text)
-    if TOP not in cells:
-        raise NetlistError(f"no subcircuit {TOP} in the circuit")
     placed = []
-    for line in cells[TOP][1]:
+    for line in cell(circuit_text, TOP)[1]:
         words = line.split()
         if words[0][0].upper() == "X":
             placed.append((words[-1], words[1:-1]))
@@ -93,22 +60,16 @@ def block_ports(circuit_text):
 
 def wires(macro_text, circuit_text, block_texts, nets):
     """{net: (macro fF, blocks fF, wire fF)} for each net asked for."""
-    macro = subcircuits(macro_text)
-    if TOP not in macro:
-        raise NetlistError(f"the macro's netlist has no subcircuit {TOP}")
-    macro_total = net_capacitance(macro[TOP][1])
+    macro_total = net_capacitance(cell(macro_text, TOP)[1])
     blocks_total = defaultdict(float)
-    for cell, top_nets in block_ports(circuit_text):
-        if cell not in block_texts:
+    for name, top_nets in block_ports(circuit_text):
+        if name not in block_texts:
             if set(top_nets) & set(nets):
-                raise NetlistError(f"{cell} touches {', '.join(sorted(set(top_nets) & set(nets)))} but has no netlist")
+                raise NetlistError(f"{name} touches {', '.join(sorted(set(top_nets) & set(nets)))} but has no netlist")
             continue
-        block = subcircuits(block_texts[cell]).get(cell)
-        if block is None:
-            raise NetlistError(f"the netlist of {cell} has no subcircuit {cell}")
-        ports, body = block
+        ports, body = cell(block_texts[name], name)
         if len(ports) != len(top_nets):
-            raise NetlistError(f"{cell} has {len(ports)} ports but is placed with {len(top_nets)}")
+            raise NetlistError(f"{name} has {len(ports)} ports but is placed with {len(top_nets)}")
         own = net_capacitance(body)
         for port, net in zip(ports, top_nets):
             blocks_total[net] += own.get(port, 0.0)
@@ -130,11 +91,11 @@ def main(argv):
         with open(circuit_path) as handle:
             circuit_text = handle.read()
         block_texts = {}
-        for cell, _ in block_ports(circuit_text):
-            path = os.path.join(folder, f"{cell}.spice")
+        for name, _ in block_ports(circuit_text):
+            path = os.path.join(folder, f"{name}.spice")
             if os.path.exists(path):
                 with open(path) as handle:
-                    block_texts[cell] = handle.read()
+                    block_texts[name] = handle.read()
         with open(macro_path) as handle:
             found = wires(handle.read(), circuit_text, block_texts, nets)
     except (OSError, NetlistError) as error:
