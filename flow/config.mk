@@ -20,6 +20,11 @@ export LIB_FILES = $(TYP_LIB_FILES)
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+# PORTS
+# No buffer on the ports: each input drives a cell or two and each output only its mux level's
+# gates, and every cell costs simulation time in each whole-regulator run at transistor level.
+export DONT_BUFFER_PORTS = 1
+
 # FLOORPLAN
 export CORE_UTILIZATION = 40
 export CORE_MARGIN = 10

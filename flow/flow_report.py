@@ -8,6 +8,11 @@ from pathlib import Path
 CORNERS = ("slow", "fast")
 CHECKS = {"setup": "max", "hold": "min"}
 
+# Every output must be timed against both clocks, so a constraint that drops out of the SDC fails
+# the report instead of improving its slack.
+CLOCKS = ("trim_load", "por_n")
+OUTPUTS = tuple(f"{name}[{bit}]" for name in ("code", "code_n") for bit in range(5))
+
 VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
 ROUTE_DONE_LINE = re.compile(r"\[INFO DRT-0198\] Complete detail routing\.")
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
@@ -17,17 +22,21 @@ class ReportError(Exception):
     pass
 
 
-def worst_slack_ns(text, path_type, source="timing report"):
-    """Smallest slack in an OpenSTA JSON path report, in ns."""
+def read_checks(text, source="timing report"):
+    """Path entries of an OpenSTA JSON path report."""
     try:
         checks = json.loads(text)["checks"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise ReportError(f"{source}: not an OpenSTA JSON path report ({error})") from None
     if not isinstance(checks, list) or not checks:
         raise ReportError(f"{source}: no timed endpoint")
+    return checks
 
+
+def worst_slack_ns(text, path_type, source="timing report"):
+    """Smallest slack in an OpenSTA JSON path report, in ns."""
     slacks = []
-    for check in checks:
+    for check in read_checks(text, source):
         try:
             endpoint = check["endpoint"]
             found_type = check["path_type"]
@@ -40,6 +49,18 @@ def worst_slack_ns(text, path_type, source="timing report"):
             raise ReportError(f"{source}: {endpoint} has no finite slack")
         slacks.append(slack)
     return min(slacks) * 1e9
+
+
+def check_coverage(text, source="timing report"):
+    """Raise unless every output is timed against every clock."""
+    captured = {clock: set() for clock in CLOCKS}
+    for check in read_checks(text, source):
+        if check.get("target_clock") in captured:
+            captured[check["target_clock"]].add(check.get("endpoint"))
+    for clock, endpoints in captured.items():
+        missing = [name for name in OUTPUTS if name not in endpoints]
+        if missing:
+            raise ReportError(f"{source}: {', '.join(missing)} not timed against {clock}")
 
 
 def check_setup_clean(text, source="check_setup report"):
@@ -77,7 +98,9 @@ def figures(timing_dir, route_log, drc_report):
     for check, path_type in CHECKS.items():
         for corner in CORNERS:
             path = timing_dir / f"{check}_{corner}.json"
-            values[f"{check}_slack_{corner}_ns"] = worst_slack_ns(read_text(path), path_type, str(path))
+            text = read_text(path)
+            check_coverage(text, str(path))
+            values[f"{check}_slack_{corner}_ns"] = worst_slack_ns(text, path_type, str(path))
     values["route_violations"] = route_violations(read_text(route_log), read_text(drc_report))
     return values
 

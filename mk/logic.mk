@@ -80,9 +80,14 @@ logic-test: logic-bench
 	@echo "logic-test: passed"
 
 # TRANSISTOR-LEVEL CHECK
+# The deck's slow-corner circuit is built with circbyline, which lowercases its lines, so the
+# MOS corner file is also copied under a lowercase name.
+LOGIC_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
 logic-spice: $(LOGIC_NETLIST_DIR)/trim_reg.spice
 	@set -e; rm -rf $(LOGIC_DIR)/spice; mkdir -p $(LOGIC_DIR)/spice; \
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/trim_reg_spice.sp $< $(LOGIC_DIR)/spice/; \
+	cp $(LOGIC_MODELS)/cornerMOSlv.lib $(LOGIC_DIR)/spice/cornermoslv.lib; \
 	cd $(LOGIC_DIR)/spice; \
 	PDK=ihp-sg13g2 ngspice -b trim_reg_spice.sp > run.log 2>&1 \
 	  || { echo "logic-spice: ngspice failed, see $(LOGIC_DIR)/spice/run.log" >&2; exit 1; }; \

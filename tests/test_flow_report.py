@@ -10,12 +10,22 @@ flow_report = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flow_report)
 
 
-def path_report(path_type, slacks):
-    checks = [
-        {"type": "check", "path_group": "trim_load", "path_type": path_type,
-         "startpoint": "trim_code[0]", "endpoint": f"reg{index}/D", "slack": slack}
-        for index, slack in enumerate(slacks)
-    ]
+def path_entry(path_type, endpoint, slack, clock="trim_load"):
+    return {"type": "check", "path_group": clock, "path_type": path_type, "startpoint": "trim_code[0]",
+            "endpoint": endpoint, "source_clock": clock, "target_clock": clock, "slack": slack}
+
+
+def path_report(path_type, slacks, clock="trim_load"):
+    checks = [path_entry(path_type, f"reg{index}/D", slack, clock) for index, slack in enumerate(slacks)]
+    return json.dumps({"checks": checks})
+
+
+def full_report(path_type, slacks, outputs=flow_report.OUTPUTS, clocks=flow_report.CLOCKS):
+    """Register pins with the given slacks, and every output timed with 15 ns to spare against each clock."""
+    checks = []
+    for clock in clocks:
+        checks += json.loads(path_report(path_type, slacks, clock))["checks"]
+        checks += [path_entry(path_type, output, 1.5e-8, clock) for output in outputs]
     return json.dumps({"checks": checks})
 
 
@@ -70,6 +80,22 @@ def test_check_setup_warning_fails():
         flow_report.check_setup_clean("Warning: There are 10 output ports missing set_output_delay.\n  code[0]\n")
 
 
+# COVERAGE
+def test_both_clocks_cover_every_output():
+    flow_report.check_coverage(full_report("max", [1e-9]))
+
+
+def test_missing_clock_fails():
+    with pytest.raises(flow_report.ReportError, match="not timed against por_n"):
+        flow_report.check_coverage(full_report("max", [1e-9], clocks=("trim_load",)))
+
+
+def test_missing_output_fails():
+    outputs = [name for name in flow_report.OUTPUTS if name != "code_n[2]"]
+    with pytest.raises(flow_report.ReportError, match=r"code_n\[2\] not timed against trim_load"):
+        flow_report.check_coverage(full_report("min", [1e-9], outputs=outputs))
+
+
 # ROUTING
 def test_last_pass_counts():
     assert flow_report.route_violations(route_log(12, 3, 0), drc_report(0)) == 0
@@ -93,10 +119,10 @@ def write_run(folder, hold_fast=2.137e-10):
     timing = folder / "timing"
     timing.mkdir()
     (timing / "check_setup.rpt").write_text("")
-    (timing / "setup_slow.json").write_text(path_report("max", [9.617e-9, 1.2e-8]))
-    (timing / "setup_fast.json").write_text(path_report("max", [1.1e-8, 9.79e-9]))
-    (timing / "hold_slow.json").write_text(path_report("min", [6.621e-10]))
-    (timing / "hold_fast.json").write_text(path_report("min", [hold_fast, 5e-10]))
+    (timing / "setup_slow.json").write_text(full_report("max", [9.617e-9, 1.2e-8]))
+    (timing / "setup_fast.json").write_text(full_report("max", [1.1e-8, 9.79e-9]))
+    (timing / "hold_slow.json").write_text(full_report("min", [6.621e-10]))
+    (timing / "hold_fast.json").write_text(full_report("min", [hold_fast, 5e-10]))
     (folder / "route.log").write_text(route_log(1, 0))
     (folder / "drc.rpt").write_text("")
     return ["--timing", str(timing), "--route-log", str(folder / "route.log"), "--drc", str(folder / "drc.rpt")]
@@ -120,3 +146,12 @@ def test_missing_report_fails_and_prints_no_figure(tmp_path, capsys):
     output = capsys.readouterr()
     assert output.out == ""
     assert "hold_slow.json" in output.err
+
+
+def test_report_without_por_n_fails(tmp_path, capsys):
+    arguments = write_run(tmp_path)
+    (tmp_path / "timing" / "setup_fast.json").write_text(full_report("max", [1e-8], clocks=("trim_load",)))
+    assert flow_report.main(arguments) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "setup_fast.json" in output.err and "por_n" in output.err
