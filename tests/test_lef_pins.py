@@ -24,7 +24,7 @@ def test_the_case_matches_the_subcircuit(tmp_path, capsys):
     assert check(tmp_path, CASE.read_text()) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "vin POWER" and "gnd GROUND" in lines and "trim_load SIGNAL" in lines
-    assert len(lines) == 14
+    assert len(lines) == 15
 
 
 def test_a_supply_written_as_a_signal_fails(tmp_path, capsys):

@@ -31,6 +31,7 @@ PINS = {
     "trim_code0": ("input", "left"),
     "trim_load": ("input", "left"),
     "trim_rst_n": ("input", "left"),
+    "en": ("input", "left"),
 }
 SYMBOL_DIRECTIONS = {"input": "in", "output": "out", "inout": "inout"}
 
@@ -116,7 +117,7 @@ def test_blackbox_begins_with_one_sentence():
 @pytest.mark.parametrize("old, new, problem", [
     ("  input  logic trim_load,   // rising edge loads trim_code\n", "", "lacks trim_load"),
     ("  inout  wire  vin,", "  inout  wire  vin,\n  inout  wire  vbat,", "extra vbat"),
-    ("trim_rst_n\n", "trim_rstn\n", "lacks trim_rst_n"),
+    ("trim_rst_n,\n", "trim_rstn,\n", "lacks trim_rst_n"),
     ("inout  wire  vref,", "input  logic vref,", "vref is input, expected inout"),
     ("input  logic trim_load,", "output logic trim_load,", "trim_load is output, expected input"),
 ], ids=["missing", "extra", "renamed", "analog as input", "trim as output"])

@@ -22,6 +22,7 @@ L 4 -160 20 -130 20 {}
 L 4 -160 40 -130 40 {}
 L 4 -160 80 -130 80 {}
 L 4 -160 100 -130 100 {}
+L 4 -160 120 -130 120 {}
 L 4 -130 -130 130 -130 {}
 L 4 130 -130 130 130 {}
 L 4 130 130 -130 130 {}
@@ -40,6 +41,7 @@ B 5 -162.5 17.5 -157.5 22.5 {name=trim_code1 dir=in sim_pinnumber=11}
 B 5 -162.5 37.5 -157.5 42.5 {name=trim_code0 dir=in sim_pinnumber=12}
 B 5 -162.5 77.5 -157.5 82.5 {name=trim_load dir=in sim_pinnumber=13}
 B 5 -162.5 97.5 -157.5 102.5 {name=trim_rst_n dir=in sim_pinnumber=14}
+B 5 -162.5 117.5 -157.5 122.5 {name=en dir=in sim_pinnumber=15}
 T {vin} -40 -126 0 0 0.2 0.2 {hcenter=true}
 T {vaux} 40 -126 0 0 0.2 0.2 {hcenter=true}
 T {gnd} 0 114 0 0 0.2 0.2 {hcenter=true}
@@ -54,5 +56,6 @@ T {trim_code1} -125 14 0 0 0.2 0.2 {}
 T {trim_code0} -125 34 0 0 0.2 0.2 {}
 T {trim_load} -125 74 0 0 0.2 0.2 {}
 T {trim_rst_n} -125 94 0 0 0.2 0.2 {}
+T {en} -125 114 0 0 0.2 0.2 {}
 T {@symname} 20 -76 0 0 0.3 0.3 {hcenter=true}
 T {@name} 135 -150 0 0 0.2 0.2 {}

@@ -114,6 +114,14 @@ MACRO picorail
         RECT 78.000 0.000 80.000 2.000 ;
     END
   END trim_rst_n
+  PIN en
+    DIRECTION INOUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER TopMetal2 ;
+        RECT 84.000 0.000 86.000 2.000 ;
+    END
+  END en
   OBS
     LAYER Metal1 ;
       RECT 0.000 0.000 100.000 50.000 ;

@@ -19,3 +19,4 @@ C {ipin.sym} -160 20 0 0 {name=p11 lab=trim_code1}
 C {ipin.sym} -160 40 0 0 {name=p12 lab=trim_code0}
 C {ipin.sym} -160 80 0 0 {name=p13 lab=trim_load}
 C {ipin.sym} -160 100 0 0 {name=p14 lab=trim_rst_n}
+C {ipin.sym} -160 120 0 0 {name=p15 lab=en}
