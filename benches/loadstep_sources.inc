@@ -10,6 +10,10 @@ Rref vref_src vref 1k noisy=0
 Ibias vaux ibias 2u
 Rbias vaux ibias 1g noisy=0
 
+* ENABLE
+* tied to VAUX through 10 kohm, so en ramps with VAUX
+Ren vaux en 10k
+
 * TRIM PINS
 * reset held low for the whole run, so the operating point finds the register at code 16
 Rrst trim_rst_n 0 1k
@@ -33,4 +37,4 @@ Iload vout 0 PWL(0 100u 1u 100u 1.1u 20m 3.5u 20m 3.6u 100u)
 Rsense vout vsense 0.1
 
 XDUT vin vaux 0 vout vsense vref ibias trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
-+ trim_load trim_rst_n picorail
++ trim_load trim_rst_n en picorail

@@ -1,4 +1,4 @@
-picorail loadtrain: ten 0.1 to 20 mA load steps at 1 MHz with 100 ns edges on 50 pF
+picorail loadtrain: ten 0.1 to 20 mA load steps at 1 MHz with 100 ns edges on 50 pF, at code 0
 .include circuits/picorail.spice
 
 * SUPPLIES
@@ -13,10 +13,18 @@ Rref vref_src vref 1k noisy=0
 Ibias vaux ibias 2u
 Rbias vaux ibias 1g noisy=0
 
+* ENABLE
+* tied to VAUX through 10 kohm, so en ramps with VAUX
+Ren vaux en 10k
+
 * TRIM PINS
-* reset held low for the whole run, so the operating point finds the register at code 16
-Rrst trim_rst_n 0 1k
-Rload_pin trim_load 0 1k
+* Code 0, the lowest VOUT, where the load step comes nearest the internal reset's trip. The
+* operating point finds the register at code 16 under trim_rst_n, released at 50 ns, and a strobe
+* at 0.1 us loads code 0 from the grounded pins.
+Vrst rst_src 0 PWL(0 0 50n 0 52n 1.2)
+Rrst rst_src trim_rst_n 1k
+Vld load_src 0 PWL(0 0 0.1u 0 0.102u 1.2 0.3u 1.2 0.302u 0)
+Rld load_src trim_load 1k
 Rc4 trim_code4 0 1k
 Rc3 trim_code3 0 1k
 Rc2 trim_code2 0 1k
@@ -46,11 +54,11 @@ Iload vout 0 PWL(0 100u 1u 100u 1.1u 20m 6u 20m 6.1u 100u
 Rsense vout vsense 0.1
 
 XDUT vin vaux 0 vout vsense vref ibias trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
-+ trim_load trim_rst_n picorail
++ trim_load trim_rst_n en picorail
 
 .control
-save v(vout)
+save v(vout) v(xdut.rst)
 tran 1n 21.5u
-wrdata loadtrain.dat v(vout)
+wrdata loadtrain.dat v(vout) v(xdut.rst)
 .endc
 .end

@@ -13,6 +13,10 @@ Rref vref_src vref 1k noisy=0
 Ibias vaux ibias 2u
 Rbias vaux ibias 1g noisy=0
 
+* ENABLE
+* tied to VAUX through 10 kohm, so en ramps with VAUX
+Ren vaux en 10k
+
 * TRIM PINS
 * reset held low for the whole run, so the operating point finds the register at code 16
 Rrst trim_rst_n 0 1k
@@ -39,7 +43,7 @@ Vinj vsense vout dc 0 ac 0
 Iinj 0 vout dc 0 ac 0
 
 XDUT vin vaux 0 vout vsense vref ibias trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
-+ trim_load trim_rst_n picorail
++ trim_load trim_rst_n en picorail
 
 .control
 save v(vout) i(Vinj)

@@ -6,6 +6,7 @@ picorail startup: rails ramped in either order, the second 10 us after the first
 .param aux_first=1
 .param ramp=10u
 .param rload=12k
+.param code=16
 .param aux_start={(ramp+10u)*(1-aux_first)}
 .param vin_start={(ramp+10u)*aux_first}
 .csparam ramp={ramp}
@@ -23,15 +24,25 @@ Rref vref_src vref 1k noisy=0
 Gbias vaux ibias vaux_src 0 {2u/vaux}
 Rbias vaux ibias 1g noisy=0
 
+* ENABLE
+* tied to VAUX through 10 kohm, so en ramps with VAUX
+Ren vaux en 10k
+
 * TRIM PINS
-* reset is held low through every VOUT ramp, as the port rules require
-Rrst trim_rst_n 0 1k
+* The code's pins and trim_rst_n are tied at VOUT level, as the PLL domain would tie them, so the
+* register's own reload sets the code once the internal reset releases; 16 by default
+Bc4 c4 0 V = {floor(code / 16)} * v(vout)
+Bc3 c3 0 V = {floor(code / 8) - 2 * floor(code / 16)} * v(vout)
+Bc2 c2 0 V = {floor(code / 4) - 2 * floor(code / 8)} * v(vout)
+Bc1 c1 0 V = {floor(code / 2) - 2 * floor(code / 4)} * v(vout)
+Bc0 c0 0 V = {code - 2 * floor(code / 2)} * v(vout)
+Rc4 c4 trim_code4 1k
+Rc3 c3 trim_code3 1k
+Rc2 c2 trim_code2 1k
+Rc1 c1 trim_code1 1k
+Rc0 c0 trim_code0 1k
+Rrst trim_rst_n vout 1k
 Rload_pin trim_load 0 1k
-Rc4 trim_code4 0 1k
-Rc3 trim_code3 0 1k
-Rc2 trim_code2 0 1k
-Rc1 trim_code1 0 1k
-Rc0 trim_code0 0 1k
 
 * LOAD
 * a resistor, since a current source would drive an unpowered vout below ground; 12 kohm
@@ -47,10 +58,10 @@ Rload vout 0 {rload}
 Rsense vout vsense 0.1
 
 XDUT vin vaux 0 vout vsense vref ibias trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
-+ trim_load trim_rst_n picorail
++ trim_load trim_rst_n en picorail
 
 .control
-save v(vout) v(vin) v(vaux) v(xdut.gate)
+save v(vout) v(vin) v(vaux) v(xdut.gate) v(xdut.rst) v(xdut.q4) v(xdut.q3) v(xdut.q2) v(xdut.q1) v(xdut.q0)
 let ramp_end = 2 * ramp + 10u
 let settle_from = ramp_end + 20u
 let settle_to = ramp_end + 40u
@@ -66,6 +77,19 @@ meas tran late_max max v(vout) from=$settle_from to=$settle_to
 meas tran late_min min v(vout) from=$settle_from to=$settle_to
 let settle_error_pct = 100 * max(late_max - final_v, final_v - late_min) / final_v
 echo "settle_error_pct = $&settle_error_pct"
+
+* CODE READ BACK
+* the last release of the internal reset, and the code at the end
+meas tran release_vout_v find v(vout) when v(xdut.rst)=1 fall=last
+meas tran q4_v find v(xdut.q4) at=$settle_to
+meas tran q3_v find v(xdut.q3) at=$settle_to
+meas tran q2_v find v(xdut.q2) at=$settle_to
+meas tran q1_v find v(xdut.q1) at=$settle_to
+meas tran q0_v find v(xdut.q0) at=$settle_to
+let half = final_v / 2
+let code_read = 16 * (q4_v gt half) + 8 * (q3_v gt half) + 4 * (q2_v gt half) + 2 * (q1_v gt half) + (q0_v gt half)
+echo "code = $&code_read"
+
 let vgs = v(xdut.gate) - v(vout)
 let vgd = v(xdut.gate) - v(vin)
 meas tran vgs_peak_v max vgs

@@ -223,3 +223,73 @@ def load_train(time, vout, light_window, heavy_window, start, period, width, cou
         "train_droop_edge": worst_droop + 1,
         "train_overshoot_edge": worst_overshoot + 1,
     }
+
+
+# MODES
+
+def wake(time, vout, start, stop, band=0.01, final_window=1e-6):
+    """Wake time and peak of VOUT after an enable edge at start, against its settled value at stop.
+
+    The settled value is the mean over the final_window before stop, where VOUT must stay within a
+    quarter of the band. The wake time runs from start
+    until VOUT last enters the band (a fraction of the settled value) for good, interpolated between
+    samples; the peak is the highest VOUT from start to stop.
+    """
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if time.ndim != 1 or time.shape != vout.shape or time.size < 2:
+        raise MeasureError("the record needs matching time and VOUT arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vout))):
+        raise MeasureError("the record holds a non-finite value")
+    if not time[0] <= start < stop - final_window <= time[-1] or stop > time[-1]:
+        raise MeasureError(f"the wake from {start} to {stop} s lies outside the record")
+    tail = (time >= stop - final_window) & (time <= stop)
+    if np.count_nonzero(tail) < 2:
+        raise MeasureError("too few points to settle on before the end of the wake")
+    final = float(np.mean(vout[tail]))
+    if final <= 0:
+        raise MeasureError(f"VOUT settles at {final:.4g} V, not above ground")
+    if np.ptp(vout[tail]) > band * final / 4:
+        raise MeasureError("VOUT still moves in its settling window")
+    chosen = np.nonzero((time >= start) & (time <= stop))[0]
+    limit = band * final
+    error = np.abs(vout[chosen] - final)
+    outside = np.nonzero(error > limit)[0]
+    if outside.size == 0:
+        settle = 0.0
+    else:
+        last = outside[-1]
+        if last + 1 >= chosen.size or time[chosen[last + 1]] >= stop - final_window:
+            raise MeasureError("VOUT is not within the band before its settling window")
+        below, above = chosen[last], chosen[last + 1]
+        share = (error[last] - limit) / (error[last] - error[last + 1])
+        settle = float(time[below] + share * (time[above] - time[below]) - start)
+    return {"wake_s": settle, "peak_v": float(np.max(vout[chosen])), "final_v": final}
+
+
+def falling_edges(time, signal, level):
+    """Times at which signal falls through level, interpolated between samples."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise MeasureError("the record needs matching time and signal arrays")
+    crossing = np.nonzero((signal[:-1] >= level) & (signal[1:] < level))[0]
+    share = (signal[crossing] - level) / (signal[crossing] - signal[crossing + 1])
+    return time[crossing] + share * (time[crossing + 1] - time[crossing])
+
+
+def time_above(time, signal, level):
+    """Total time that signal stands above level, each sample interval split where it crosses."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise MeasureError("the record needs matching time and signal arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("the record holds a non-finite value")
+    first, second = signal[:-1] - level, signal[1:] - level
+    span = np.diff(time)
+    both = (first > 0) & (second > 0)
+    total = float(np.sum(span[both]))
+    crossing = (first > 0) != (second > 0)
+    share = np.where(first[crossing] > 0, first[crossing], second[crossing]) / np.abs(first[crossing] - second[crossing])
+    return total + float(np.sum(share * span[crossing]))

@@ -22,6 +22,8 @@ NOISE_LOAD = 20e-3
 LIGHT_LOAD = trimbench.LIGHT_LOAD
 VREF = trimbench.VREF
 IBIAS = 2e-6
+# the bias line behind the enable block's switch, which the blocks held alone are fed on
+BIAS_NET = "ibi"
 AC_SWEEP = "dec 20 0.01 1meg"  # its points include every point of the noise sweep
 NOISE_SWEEP = "dec 20 10 1meg"
 DRAWS = 10000
@@ -31,6 +33,8 @@ SEED = 1
 UNKNOWN = ("fb", "gate", "vout")
 KNOWN = ("vref", "vin", "vaux")
 CODE_BITS = [f"q{bit}" for bit in range(5)] + [f"qb{bit}" for bit in range(5)]
+# mode nets, static while the regulator runs, so no block of the model carries their wires
+MODE_NETS = ("on", "off", "rst", "por_n")
 
 
 class BenchError(RuntimeError):
@@ -58,7 +62,7 @@ class BlockDeck:
 BLOCKS = (
     BlockDeck("ea", ("bias", "ea"),
               (Port("vref", "vref"), Port("fb", "fb"), Port("gate", "gate"), Port("vaux", "vaux")),
-              "gate", bias=True),
+              "gate", wires=("ibi",), bias=True),
     BlockDeck("divider", ("divider",), (Port("vsense", "vout"), Port("fb", "fb")), "fb", wires=("fb",)),
     BlockDeck("comp", ("comp",), (Port("gate", "gate"),), "gate", wires=("gate",)),
     BlockDeck("clamp", ("bias", "clamp"),
@@ -132,6 +136,7 @@ def bench_sources(load):
         "Rref vref_src vref 1k noisy=0",
         f"Ibias vaux ibias {IBIAS}",
         "Rbias vaux ibias 1g noisy=0",
+        "Ren vaux en 10k",
         "",
         "* TRIM PINS",
         "* reset held low, so the register sits at code 16",
@@ -158,7 +163,7 @@ def regulator_deck(header, netlist, circuit, load, noise):
     lines += [f".include {circuit}", ""] + bench_sources(load)
     lines += [
         "XDUT vin vaux 0 vout vsense vref ibias trim_code4 trim_code3 trim_code2 trim_code1 trim_code0",
-        "+ trim_load trim_rst_n picorail",
+        "+ trim_load trim_rst_n en picorail",
         "",
         ".control",
         "set num_threads=1",
@@ -247,7 +252,7 @@ def block_deck(block, header, netlist, instances, wires, levels, ea_devices=()):
     for net in held:
         lines.append(f"Vh_{net} {net} 0 dc {levels[net]:.9g}")
     if block.bias:
-        lines += [f"Ibias vaux ibias {IBIAS}", "Rbias vaux ibias 1g noisy=0"]
+        lines += [f"Ibias vaux {BIAS_NET} {IBIAS}", f"Rbias vaux {BIAS_NET} 1g noisy=0"]
     lines.append(f"Hnoise noise_out 0 Vp_{block.noisy} 1")
 
     currents = " ".join(f"i(Vp_{net})" for net in port_nets)
@@ -564,7 +569,7 @@ def run(setting, circuit):
     for cell in {cell for block in BLOCKS for cell in block.cells}:
         if cell not in instances:
             raise BenchError(f"cell {cell} is not placed in the regulator")
-    placed = {name for name, *_ in wires}
+    placed = {name for name, first, second, _ in wires if not {first, second} & set(MODE_NETS)}
     used = {name for name, first, second, _ in wires for block in BLOCKS if {first, second} & set(block.wires)}
     if placed - used:
         raise BenchError(f"wire estimates not given to any block: {', '.join(sorted(placed - used))}")

@@ -39,11 +39,27 @@ def loadstep(args):
 
 
 def loadtrain(args):
-    time, (vout,) = measure.read_wrdata(run_folder() / args.data, 1)
+    time, (vout, reset) = measure.read_wrdata(run_folder() / args.data, 2)
     figures = measure.load_train(time, vout, args.light, args.heavy, args.start, args.period,
                                  args.width, args.count)
+    figures["reset_asserted_ns"] = 1e9 * measure.time_above(time, reset, args.reset_level)
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def modes(args):
+    time, (vout, reset) = measure.read_wrdata(run_folder() / args.data, 2)
+    for name, start, stop in args.wake:
+        figures = measure.wake(time, vout, float(start), float(stop))
+        print(f"wake_us_{name} = {1e6 * figures['wake_s']:.3f}")
+        print(f"wake_peak_v_{name} = {figures['peak_v']:.4f}")
+    releases = measure.falling_edges(time, reset, args.reset_level)
+    if releases.size == 0:
+        raise measure.MeasureError("the internal reset never releases")
+    levels = np.interp(releases, time, vout)
+    for at, level in zip(releases, levels):
+        print(f"reset released at {1e6 * at:.3f} us with VOUT at {level:.4f} V")
+    print(f"release_vout_min_v = {float(np.min(levels)):.4f}")
 
 
 def main(argv=None):
@@ -67,7 +83,16 @@ def main(argv=None):
     train_parser.add_argument("--period", type=float, required=True, help="rising edge to rising edge, s")
     train_parser.add_argument("--width", type=float, required=True, help="rising edge to falling edge, s")
     train_parser.add_argument("--count", type=int, required=True, help="rising edges in the train")
+    train_parser.add_argument("--reset-level", type=float, default=1.0,
+                              help="level above which the internal reset line counts as asserted, V")
     train_parser.set_defaults(handler=loadtrain)
+    modes_parser = commands.add_parser("modes")
+    modes_parser.add_argument("--data", default="modes.dat")
+    modes_parser.add_argument("--wake", nargs=3, action="append", required=True, metavar=("NAME", "FROM", "TO"),
+                              help="en rising at FROM, VOUT settled by TO, s; figures named by NAME")
+    modes_parser.add_argument("--reset-level", type=float, default=1.0,
+                              help="level at which the internal reset line counts as released, V")
+    modes_parser.set_defaults(handler=modes)
     args = parser.parse_args(argv)
     try:
         args.handler(args)

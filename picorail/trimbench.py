@@ -55,10 +55,15 @@ TIME_STEP = 20e-9
 # through the edge; elsewhere ngspice chooses its own step.
 DIGITAL_VERTEX = 0.1e-9
 
+# the register's outputs are read this long before the end of the phase they close
+PROBE_LEAD = 10e-9
+
 SHARED_TRIM_RUNS = "trim_runs"
 
 LOGIC_HIGH = 1.2
 VREF = 1.0
+CODE_NETS = ("q4", "q3", "q2", "q1", "q0")
+MIN_READ_VOUT = 0.6
 LOAD_CAP = "cap_cmim w=68.95u l=68.95u"  # 7.14 pF, seven make 50 pF
 LOAD_CAPS = 7
 END_NAME = "tb_tend"
@@ -114,11 +119,18 @@ class Window:
 
 
 @dataclass
+class Probe:
+    name: str
+    time: float
+
+
+@dataclass
 class Schedule:
     vin: float
     vaux: float
     time: float = 0.0
     windows: list = field(default_factory=list)
+    probes: list = field(default_factory=list)
 
     def __post_init__(self):
         self.rails = {"vin": Waveform(), "vaux": Waveform()}
@@ -160,6 +172,10 @@ class Schedule:
         self.windows.append(Window(name, self.time, self.time + length, self.vaux, self.load.value, self.trimmed))
         self.time += length
 
+    def read_code(self, name):
+        """The register's outputs read back just before this point of the schedule."""
+        self.probes.append(Probe(name, self.time - PROBE_LEAD))
+
     @property
     def stop(self):
         return self.time
@@ -198,6 +214,7 @@ def check_schedule(vin, vaux, code):
     # loads alternate, so every level after the first costs one VAUX ramp and one load edge
     for trimmed, order in ((False, levels), (True, levels[::-1])):
         if trimmed:
+            schedule.read_code("tb_untrimmed")
             schedule.load_code(code)
             schedule.trimmed = True
         for level in order:
@@ -207,6 +224,7 @@ def check_schedule(vin, vaux, code):
                     schedule.set_load(HEAVY_LOAD if schedule.load.value == LIGHT_LOAD else LIGHT_LOAD)
                 tag = "t" if schedule.trimmed else "u"
                 schedule.measure(f"tb_{tag}_{vaux_name(level)}_{load_name(schedule.load.value)}", CHECK_WINDOW)
+    schedule.read_code("tb_trimmed")
     return schedule
 
 
@@ -287,6 +305,7 @@ def deck_text(title, header, netlist, circuit, schedule):
         "Rvref vref_src vref 1k noisy=0",
         "Iibias vaux ibias 2u",
         "Ribias vaux ibias 1G noisy=0",
+        "Ren vaux en 10k",
         "",
         "* LOAD",
     ]
@@ -302,28 +321,57 @@ def deck_text(title, header, netlist, circuit, schedule):
     lines += [
         "",
         "Xdut vin vaux 0 vout vsense vref ibias trim_code4 trim_code3 trim_code2 trim_code1 trim_code0",
-        "+ trim_load trim_rst_n picorail",
+        "+ trim_load trim_rst_n en picorail",
         "",
         ".control",
         "set num_threads=1",
         "set numdgt=10",
-        "save v(vout)",
+        "save " + " ".join(["v(vout)"] + [f"v(xdut.{net})" for net in CODE_NETS if schedule.probes]),
         f"tran {TIME_STEP:.3g} {schedule.stop:.6g}",
     ]
     for window in schedule.windows:
         lines.append(f"meas tran {window.name} avg v(vout) from={window.start:.6g} to={window.stop:.6g}")
+    probed = [(f"{probe.name}_{net}", net, probe.time) for probe in schedule.probes for net in ("vout",) + CODE_NETS]
+    for name, net, time in probed:
+        node = "vout" if net == "vout" else f"xdut.{net}"
+        lines.append(f"meas tran {name} find v({node}) at={time:.6g}")
     lines.append(f"let {END_NAME} = time[length(time) - 1]")
     lines += [f"print {window.name}" for window in schedule.windows]
+    lines += [f"print {name}" for name, _, _ in probed]
     lines += [f"print {END_NAME}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def code_read(levels, vout):
+    """The code that the register's outputs q4 to q0 hold, each judged against half of VOUT.
+
+    levels maps q4 to q0 to volts. A bit more than 10% of VOUT away from both rails is undecided,
+    and so is a VOUT too low for the register to hold a code.
+    """
+    if not isinstance(vout, (int, float)) or not math.isfinite(vout) or vout < MIN_READ_VOUT:
+        raise BenchError(f"VOUT {vout!r} is too low to read the register")
+    code = 0
+    for bit in range(5):
+        level = levels.get(f"q{bit}")
+        if not isinstance(level, (int, float)) or not math.isfinite(level):
+            raise BenchError(f"q{bit} is not a number: {level!r}")
+        if abs(level - vout / 2) < 0.4 * vout:
+            raise BenchError(f"q{bit} at {level:.4g} V is neither low nor high with VOUT at {vout:.4g} V")
+        code |= (level > vout / 2) << bit
+    return code
+
+
 def read_run(text, schedule):
     names = [window.name for window in schedule.windows]
-    values = parse_results(text, names + [END_NAME])
+    probed = [f"{probe.name}_{net}" for probe in schedule.probes for net in ("vout",) + CODE_NETS]
+    values = parse_results(text, names + probed + [END_NAME])
     if values[END_NAME] < schedule.stop * (1 - 1e-6):
         raise SimulationError(f"the transient stopped at {values[END_NAME]:.4g} s of {schedule.stop:.4g} s")
-    return {name: values[name] for name in names}
+    result = {name: values[name] for name in names}
+    for probe in schedule.probes:
+        levels = {net: values[f"{probe.name}_{net}"] for net in CODE_NETS}
+        result[probe.name] = code_read(levels, values[f"{probe.name}_vout"])
+    return result
 
 
 def worst_error_pct(vouts, target=trim.TARGET_V):
@@ -438,12 +486,16 @@ def run(setting, circuit):
         log.info("%s VOUT %.6f V at VAUX %g V, %g mA", "trimmed" if window.trimmed else "untrimmed",
                  checked[window.name], window.vaux, window.load * 1e3)
 
+    log.info("code read back: %d untrimmed, %d trimmed", checked["tb_untrimmed"], checked["tb_trimmed"])
+
     trimmed = {w.name: checked[w.name] for w in schedule.windows if w.trimmed}
     untrimmed = {w.name: checked[w.name] for w in schedule.windows if not w.trimmed}
     return {
         "error_pct": worst_error_pct(trimmed),
         "untrimmed_error_pct": worst_error_pct(untrimmed),
         "trim_code": result.code,
+        "untrimmed_code": checked["tb_untrimmed"],
+        "code_read_error": abs(checked["tb_trimmed"] - result.code),
         "vout_code8_v": measured["tb_code8"],
         "vout_code24_v": measured["tb_code24"],
     }

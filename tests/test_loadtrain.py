@@ -133,13 +133,32 @@ ARGS = ["loadtrain", "--light", "10e-6", "11e-6", "--heavy", "5e-6", "6e-6", "--
 
 def test_post_loadtrain_prints_figures(tmp_path, monkeypatch, capsys):
     time, vout = train_record([0.070] * 9 + [0.095], [0.050] * 10)
-    np.savetxt(tmp_path / "loadtrain.dat", np.column_stack([time, vout]))
+    # the reset line stands at 3.3 V for 40 ns in the middle of the train
+    reset = np.where((time >= 15e-6) & (time < 15.04e-6), 3.3, 0.0)
+    np.savetxt(tmp_path / "loadtrain.dat", np.column_stack([time, vout, time, reset]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(ARGS) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["train_droop_mv"]) == pytest.approx(95.0, abs=0.1)
     assert float(lines["train_overshoot_mv"]) == pytest.approx(50.0, abs=0.1)
     assert lines["train_droop_edge"] == "10"
+    step_ns = 1e9 * (time[1] - time[0])
+    assert float(lines["reset_asserted_ns"]) == pytest.approx(40.0, abs=2 * step_ns)
+
+
+def test_time_above_known_answers():
+    time = np.linspace(0, 10, 11)
+    ramp = time.copy()
+    # a ramp from 0 to 10 stands above 4 for 6 and above 9.5 for 0.5
+    assert measure.time_above(time, ramp, 4.0) == pytest.approx(6.0)
+    assert measure.time_above(time, ramp, 9.5) == pytest.approx(0.5)
+    # falling, it stands above 4 for its first 6
+    assert measure.time_above(time, 10 - ramp, 4.0) == pytest.approx(6.0)
+    assert measure.time_above(time, np.zeros(11), 1.0) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.time_above(time, ramp[:-1], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.time_above(time, np.where(time > 5, np.nan, ramp), 1.0)
 
 
 @pytest.mark.parametrize("text", [None, "", "0 1.2\n1e-6 abc\n"])

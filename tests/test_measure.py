@@ -231,3 +231,102 @@ def test_post_loadstep_missing_or_garbled_data_fails(tmp_path, monkeypatch, caps
     assert post.main(["loadstep", "--rise", "1e-6", "--fall", "3.5e-6"]) == 1
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "absent"))
     assert post.main(["loadstep", "--rise", "1e-6", "--fall", "3.5e-6"]) == 1
+
+
+# MODES
+
+def wake_record(tau=2e-6, ringing=False, start=10e-6, stop=50e-6):
+    """VOUT waking at start towards 1.2 V with time constant tau, or ringing about it."""
+    time = np.linspace(0, stop + 1e-6, 20001)
+    after = np.clip(time - start, 0, None)
+    shape = np.cos(2 * after / tau) if ringing else 1.0
+    return time, 1.2 * (1 - np.exp(-after / tau) * shape)
+
+
+def test_wake_known_answer():
+    # 1% of an exponential approach is reached after tau * ln(100)
+    time, vout = wake_record(tau=2e-6)
+    figures = measure.wake(time, vout, 10e-6, 50e-6)
+    assert figures["wake_s"] == pytest.approx(2e-6 * math.log(100), rel=0.01)
+    assert figures["final_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["peak_v"] == pytest.approx(1.2, abs=1e-6)
+    # a time constant twice as long takes twice as long
+    slower = measure.wake(*wake_record(tau=4e-6), 10e-6, 50e-6)
+    assert slower["wake_s"] == pytest.approx(2 * figures["wake_s"], rel=0.01)
+
+
+def test_wake_counts_the_last_exit_and_the_peak():
+    time, vout = wake_record(tau=2e-6, ringing=True)
+    figures = measure.wake(time, vout, 10e-6, 50e-6)
+    outside = time[np.abs(vout - 1.2) > 0.012]
+    assert figures["wake_s"] == pytest.approx(outside[-1] - 10e-6, abs=2 * (time[1] - time[0]))
+    assert figures["peak_v"] == pytest.approx(np.max(vout), abs=1e-9)
+    assert figures["peak_v"] > 1.25
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (60e-6, 70e-6, "outside the record"),
+    (10e-6, 10.5e-6, "outside the record"),
+    (40e-6, 30e-6, "outside the record"),
+])
+def test_wake_bad_windows_fail(start, stop, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.wake(*wake_record(), start, stop)
+
+
+def test_wake_that_never_settles_fails():
+    time, vout = wake_record(tau=20e-6)
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.wake(time, vout, 10e-6, 50e-6)
+    with pytest.raises(measure.MeasureError, match="not above ground"):
+        measure.wake(time, np.zeros_like(vout), 10e-6, 50e-6)
+    with pytest.raises(measure.MeasureError, match="non-finite"):
+        measure.wake(time, np.where(time > 20e-6, np.nan, vout), 10e-6, 50e-6)
+    # arriving only as the settling window begins
+    time = np.linspace(0, 21e-6, 21001)
+    with pytest.raises(measure.MeasureError, match="not within the band"):
+        measure.wake(time, np.where(time >= 19e-6, 1.2, 0.0), 10e-6, 20e-6)
+
+
+def test_falling_edges_known_times_and_direction():
+    time = np.linspace(0, 10, 1001)
+    signal = np.where((time > 2) & (time < 6), 3.0, 0.0) + np.where(time > 8, 3.0, 0.0)
+    falls = measure.falling_edges(time, signal, 1.0)
+    assert falls == pytest.approx([6.0], abs=0.011)
+    # a rising edge is never taken for a falling one
+    assert measure.falling_edges(time, 3.0 - signal, 1.0) == pytest.approx([2.0, 8.0], abs=0.011)
+
+
+def write_modes(path):
+    time, vout = wake_record(tau=1e-6, start=10e-6, stop=40e-6)
+    reset = np.where((time > 5e-6) & (time < 12e-6), 3.3, 0.0)
+    np.savetxt(path, np.column_stack([time, vout, time, reset]))
+
+
+def test_post_modes_prints_wake_and_release(tmp_path, monkeypatch, capsys):
+    from picorail import post
+    write_modes(tmp_path / "modes.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["modes", "--wake", "a", "10e-6", "40e-6"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(figures["wake_us_a"]) == pytest.approx(math.log(100), rel=0.01)
+    assert float(figures["wake_peak_v_a"]) == pytest.approx(1.2, abs=1e-3)
+    # released 2 us after the wake began, with VOUT at 1.2 (1 - e^-2)
+    assert float(figures["release_vout_min_v"]) == pytest.approx(1.2 * (1 - math.exp(-2)), abs=2e-3)
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0 2\n1e-9 1 1e-9 2\n", "garbled\n"])
+def test_post_modes_missing_or_garbled_data_fails(tmp_path, monkeypatch, text):
+    from picorail import post
+    (tmp_path / "modes.dat").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["modes", "--wake", "a", "10e-6", "40e-6"]) == 1
+
+
+def test_post_modes_reset_that_never_releases_fails(tmp_path, monkeypatch, capsys):
+    from picorail import post
+    time, vout = wake_record(tau=1e-6, start=10e-6, stop=40e-6)
+    np.savetxt(tmp_path / "modes.dat", np.column_stack([time, vout, time, np.full_like(time, 3.3)]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["modes", "--wake", "a", "10e-6", "40e-6"]) == 1
+    assert "never releases" in capsys.readouterr().err

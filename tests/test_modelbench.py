@@ -152,7 +152,7 @@ def test_ea_devices_by_their_gate_net():
 def test_regulator_parts_and_a_foreign_element():
     text = (REPOSITORY / "circuits" / "picorail.spice").read_text()
     instances, wires = modelbench.regulator_parts(text)
-    assert instances["ea"].nets == ("vaux", "gnd", "vref", "fb", "gate", "ibias", "pb", "ncas", "pcas")
+    assert instances["ea"].nets == ("vaux", "gnd", "vref", "fb", "gate", "ibi", "pb", "ncas", "pcas")
     gate_value = re.search(r"^Cwgate xdut\.gate 0 (\S+)$", text, re.MULTILINE).group(1)
     assert ["Cwgate", "gate", "gnd", gate_value] in wires
     assert {wire[0] for wire in wires} >= {"Cwgate", "Cwfb"}
@@ -165,7 +165,10 @@ def test_regulator_parts_and_a_foreign_element():
 def test_every_wire_estimate_has_a_block():
     _, wires = modelbench.regulator_parts((REPOSITORY / "circuits" / "picorail.spice").read_text())
     nets = {net for block in modelbench.BLOCKS for net in block.wires}
-    assert all({first, second} & nets for _, first, second, _ in wires)
+    assert all({first, second} & (nets | set(modelbench.MODE_NETS)) for _, first, second, _ in wires)
+    # the mode nets are the only ones left out, and each carries an estimate
+    assert {first for _, first, _, _ in wires} >= set(modelbench.MODE_NETS)
+    assert not set(modelbench.MODE_NETS) & nets
 
 
 def test_kit_mismatch_coefficients():

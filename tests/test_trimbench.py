@@ -44,6 +44,44 @@ def flat(points, start, stop, value):
     return value_at(points, start) == value and all(v == value for v in inside)
 
 
+# CODE READ BACK
+def code_levels(code, vout, high=None):
+    high = vout if high is None else high
+    return {f"q{bit}": high if code >> bit & 1 else 0.0 for bit in range(5)}
+
+
+@pytest.mark.parametrize("code", [0, 1, 16, 18, 31])
+def test_code_read_known_answers(code):
+    assert trimbench.code_read(code_levels(code, 1.15), 1.15) == code
+
+
+def test_code_read_keeps_the_bit_order():
+    # q0 alone high is code 1 and q4 alone is 16, so a reversed bit order fails
+    assert trimbench.code_read({"q4": 0.0, "q3": 0.0, "q2": 0.0, "q1": 0.0, "q0": 1.2}, 1.2) == 1
+    assert trimbench.code_read({"q4": 1.2, "q3": 0.0, "q2": 0.0, "q1": 0.0, "q0": 0.0}, 1.2) == 16
+
+
+@pytest.mark.parametrize("levels, vout, message", [
+    ({**code_levels(18, 1.2), "q2": 0.6}, 1.2, "q2 at 0.6 V is neither low nor high"),
+    ({**code_levels(18, 1.2), "q4": 0.9}, 1.2, "q4 at 0.9 V is neither low nor high"),
+    ({key: value for key, value in code_levels(18, 1.2).items() if key != "q1"}, 1.2, "q1 is not a number"),
+    ({**code_levels(18, 1.2), "q0": float("nan")}, 1.2, "q0 is not a number"),
+    (code_levels(18, 0.3), 0.3, "too low to read"),
+])
+def test_code_read_refuses_an_undecided_register(levels, vout, message):
+    with pytest.raises(BenchError, match=message):
+        trimbench.code_read(levels, vout)
+
+
+def test_check_schedule_reads_the_code_before_the_load_and_at_the_end():
+    schedule = trimbench.check_schedule(1.65, 3.3, 18)
+    untrimmed, trimmed = schedule.probes
+    assert untrimmed.name == "tb_untrimmed" and trimmed.name == "tb_trimmed"
+    assert code_at(schedule, untrimmed.time) == 0
+    assert rising_edges(schedule.strobe.points)[0] > untrimmed.time
+    assert trimmed.time < schedule.stop and code_at(schedule, trimmed.time) == 18
+
+
 # OUTPUT PARSING
 def test_parse_known_values():
     values = parse_results(case("trim_run_ok.log"), ["tb_code8", "tb_code24", "tb_tend"])
@@ -295,6 +333,8 @@ def test_command_known_answer(signoff_env, monkeypatch, capsys):
         "error_pct = 0.433333",
         "untrimmed_error_pct = 1.16667",
         "trim_code = 18",
+        "untrimmed_code = 16",
+        "code_read_error = 0",
         "vout_code8_v = 1.17",
         "vout_code24_v = 1.21946",
     ]
