@@ -47,9 +47,9 @@ $(LAYOUT_DIR)/pass.spice: $(LAYOUT_DIR)/pass.gds layout/merge_fingers.py layout/
 # The macro places the block GDS files and the register's routed GDS (make netlist copies it
 # out of the flow's build) as they are, and writes its LEF abstract in the same run, whose pins
 # must be the subcircuit's ports with vin, vout and vaux as power and gnd as ground.
+# The top cell as drawn predates en, the mode blocks and the register's reload, so make layout
+# leaves it out until it is redrawn with them; these rules stay for that redraw.
 REGISTER_GDS := build/trim_reg/trim_reg.gds
-
-layout: $(LAYOUT_DIR)/picorail.gds
 
 $(LAYOUT_DIR)/picorail.lef: $(LAYOUT_DIR)/picorail.gds
 
@@ -65,8 +65,6 @@ $(LAYOUT_DIR)/picorail.gds: layout/picorail.tcl layout/draw.tcl layout/lef_pins.
 # The macro's own netlist: Magic's flat capacitance extraction of the whole macro (no netlist of
 # ours named), its parallel fingers merged, and the pass device's lumped pin-to-finger resistors
 # from that block's resistance extraction, which the pass rule leaves in build/extracted/pass.spice.
-layout: $(LAYOUT_DIR)/picorail.spice
-
 $(LAYOUT_DIR)/picorail.spice: $(LAYOUT_DIR)/picorail.gds $(LAYOUT_DIR)/pass.spice layout/merge_fingers.py layout/pass_lumped.py circuits/picorail.spice signoff/macro.toml $(LOGIC_NETLIST_DIR)/trim_reg.spice
 	$(SIGNOFF) extract signoff/macro.toml picorail -D netlist= > $(LAYOUT_DIR)/picorail/extract.log 2>&1 \
 	  || { echo "layout: signoff extract failed for picorail (see $(LAYOUT_DIR)/picorail/extract.log)" >&2; exit 1; }
@@ -83,13 +81,12 @@ top-wires: $(LAYOUT_DIR)/picorail.spice
 	$(LOGIC_PYTHON) layout/top_wires.py $(LAYOUT_DIR)/picorail.spice circuits/picorail.spice $(LAYOUT_DIR) $(TOP_WIRE_NETS)
 
 # OWN RULES
-# LU.b and the wide-metal spacing rules, measured on the drawn blocks and the whole macro as they are now
+# LU.b and the wide-metal spacing rules, measured on the drawn blocks as they are now
 .PHONY: layout-rules layout-plots
 layout-rules: layout
-	$(LOGIC_PYTHON) layout/rules.py $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds) $(LAYOUT_DIR)/picorail.gds
+	$(LOGIC_PYTHON) layout/rules.py $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_DIR)/$(block).gds)
 
 # PLOTS
 # the small pictures of the drawn blocks in doc/
 layout-plots: layout
 	$(foreach block,$(LAYOUT_BLOCKS),$(LOGIC_PYTHON) layout/plot.py $(LAYOUT_DIR)/$(block).gds doc/layout_$(block).png &&) true
-	$(LOGIC_PYTHON) layout/plot.py $(LAYOUT_DIR)/picorail.gds doc/layout_picorail.png --pins --width 800
