@@ -31,11 +31,18 @@ Ren vaux en 10k
 * TRIM PINS
 * The code's pins and trim_rst_n are tied at VOUT level, as the PLL domain would tie them, so the
 * register's own reload sets the code once the internal reset releases; 16 by default
-Bc4 c4 0 V = {floor(code / 16)} * v(vout)
-Bc3 c3 0 V = {floor(code / 8) - 2 * floor(code / 16)} * v(vout)
-Bc2 c2 0 V = {floor(code / 4) - 2 * floor(code / 8)} * v(vout)
-Bc1 c1 0 V = {floor(code / 2) - 2 * floor(code / 4)} * v(vout)
-Bc0 c0 0 V = {code - 2 * floor(code / 2)} * v(vout)
+* Each bit is a parameter of its own: a brace in a B source's expression is replaced by its
+* text, unbracketed, so {a - b} * v(vout) would read a - b * v(vout).
+.param bit4 = {floor(code / 16)}
+.param bit3 = {floor(code / 8) - 2 * floor(code / 16)}
+.param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
+.param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
+.param bit0 = {code - 2 * floor(code / 2)}
+Bc4 c4 0 V = {bit4} * v(vout)
+Bc3 c3 0 V = {bit3} * v(vout)
+Bc2 c2 0 V = {bit2} * v(vout)
+Bc1 c1 0 V = {bit1} * v(vout)
+Bc0 c0 0 V = {bit0} * v(vout)
 Rc4 c4 trim_code4 1k
 Rc3 c3 trim_code3 1k
 Rc2 c2 trim_code2 1k
