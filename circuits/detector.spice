@@ -2,23 +2,12 @@
 .subckt detector vaux gnd vout vref ibi on rst por_n
 
 * BIAS SINKS
-* units of the bias input diode, eight in series for 0.25 uA and four for 0.5 uA
-XMTA1 amp_tail ibi tail_a1 gnd sg13_hv_nmos w=2u l=4u
-XMTA2 tail_a1 ibi tail_a2 gnd sg13_hv_nmos w=2u l=4u
-XMTA3 tail_a2 ibi tail_a3 gnd sg13_hv_nmos w=2u l=4u
-XMTA4 tail_a3 ibi tail_a4 gnd sg13_hv_nmos w=2u l=4u
-XMTA5 tail_a4 ibi tail_a5 gnd sg13_hv_nmos w=2u l=4u
-XMTA6 tail_a5 ibi tail_a6 gnd sg13_hv_nmos w=2u l=4u
-XMTA7 tail_a6 ibi tail_a7 gnd sg13_hv_nmos w=2u l=4u
-XMTA8 tail_a7 ibi gnd gnd sg13_hv_nmos w=2u l=4u
-XMTC1 trip_tail ibi tail_c1 gnd sg13_hv_nmos w=2u l=4u
-XMTC2 tail_c1 ibi tail_c2 gnd sg13_hv_nmos w=2u l=4u
-XMTC3 tail_c2 ibi tail_c3 gnd sg13_hv_nmos w=2u l=4u
-XMTC4 tail_c3 ibi gnd gnd sg13_hv_nmos w=2u l=4u
-XMTR1 release_tail ibi tail_r1 gnd sg13_hv_nmos w=2u l=4u
-XMTR2 tail_r1 ibi tail_r2 gnd sg13_hv_nmos w=2u l=4u
-XMTR3 tail_r2 ibi tail_r3 gnd sg13_hv_nmos w=2u l=4u
-XMTR4 tail_r3 ibi gnd gnd sg13_hv_nmos w=2u l=4u
+* mirrors of the bias input diode (2/4 um) at 1/8 and 1/4 of its current, 0.25 and 0.5 uA, each one
+* long device: eight or four units in series cost every whole-regulator run 13 more devices and
+* nodes, and these currents set only the comparators' speed, not the levels
+XMTA amp_tail ibi gnd gnd sg13_hv_nmos w=2u l=32u      ; 0.25 uA, the reference buffer
+XMTC trip_tail ibi gnd gnd sg13_hv_nmos w=2u l=16u     ; 0.5 uA, the trip comparator
+XMTR release_tail ibi gnd gnd sg13_hv_nmos w=2u l=16u  ; 0.5 uA, the release comparator
 
 * REFERENCE BUFFER
 * vref sees one gate. The follower drives the string so that sense sits on vref, 0.13 uA a side.
