@@ -157,11 +157,11 @@ Review of the plan for the whole macro
    * - power-good reads good while VAUX is missing, since a VAUX-powered pull-down is off
      - high
      - a pull-down held on from the higher of VIN and VAUX, released only by a VAUX-powered good
-     - comes with the modes (en and pg), which are not built; listed on the pending list
+     - comes with power-good, which is not built; held on the pending list (row modes)
    * - every collapse of VOUT loses the trim code held by the register on VOUT
      - high
-     - an internal reset on en rising and from a VOUT-collapse detector, after which the register reloads trim_code from its pins
-     - comes with the modes, which are not built; listed on the pending list
+     - a detector on VAUX holds the register's internal reset while VOUT is below about 0.9 V and releases it above about 1.05 V, only with VAUX above its lockout and en high; the register's latches pass the pins while it is held and keep them at its release; pg's part comes with power-good
+     - the modes bench at every corner (power-up, brown-out to 0.5 V and collapse to 0 V for 5 µs each, en low for 1 ms and high, at codes 0 and 31) reads back the code after each event (rows mode_code_*) and VOUT against that code's target (mode_vout_error); in the CI run of d253146 (`taskset -c 2-7 bash .ci/run` on a clean clone) every code read back was the one on the pins at the three corners and VOUT was within 0.034% of its target; the reload row (code 31, VIN removed and restored) read at most 0.046%, and the no-reload fault's patch failed it at 3.97%
    * - CI no longer fits a 2-core machine (75 minutes before the rest was drawn, against 100)
      - medium to high
      - the block configurations run beside the whole regulator's, the simulated divider carries no dummy resistors and its wiring capacitors are folded to gnd per net, the pass device's merged netlist carries one device and two resistors, and the trim bench simulates each die's trim search once for its four check conditions
@@ -174,6 +174,42 @@ Review of the plan for the whole macro
      - low
      - tie strips between the pairs of pass rows
      - layout_rules row lu_b_pass (zero)
+
+Review of the plan for the modes
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - the reload and trim_rst_n fight: dc makes code 16 with trim_rst_n low and 00000 on the pins, and a reload after any reset would leave it at code 0
+     - high
+     - trim_rst_n low clears the latches to 16 and blocks the reload, and its release loads nothing; the reload happens only at the internal reset's release; benches that mean code 16 put 10000 on the pins with trim_rst_n high
+     - dc and the trim bench print the code read back (rows dc_code, trim_untrimmed_code and trim_code_read, 16); the Icarus benches release the internal reset before, during and after trim_rst_n low (make logic-test, 0 failures)
+   * - a reset at the cells' lowest characterised voltage fires on every load step, and a release from vref alone fires early in the VIN-first start-up
+     - high
+     - trip near 0.9 V with no filter and release near 1.05 V, both ratios of vref, only with VAUX above its lockout; the reload shown on transistors at slow_cold at the release level
+     - rows detector_trip, detector_release and vaux_lockout at every corner; train_reset (the reset line through the load train at code 0, never asserted) at every corner; startup_vin_first_code (VIN first at slow_cold, code 31 read back, VOUT printed at the release); the register's transistor-level run reloads at 1.0 V, mos_ss and −20 °C (make logic-spice); in the CI run of d253146 (`taskset -c 2-7 bash .ci/run` on a clean clone) the trip read 0.900 to 0.907 V, the release 1.054 to 1.065 V and the lockout 2.507 to 2.582 V, the reset was never asserted through the load train, and the VIN-first start-up at slow_cold read back 31 with VOUT at 1.200 V at the release
+   * - pg cannot stay low from 0 V through a diode-OR, which leaves a pn drop in its gate drive
+     - medium
+     - comes with power-good
+     - held on the pending list (row modes)
+   * - an ideal bias source across a cut ibias pin drives it thousands of volts high or through a well diode
+     - medium
+     - the mode benches feed ibias from an hv PMOS mirror on VAUX with its reference leg counted apart; the switch in the ibias path is an hv NMOS with its gate at VAUX
+     - the modes bench prints the pin's voltage and current with en low at every corner (row off_ibias_pin at tt) and wakes from that state; in the CI run of d253146 (`taskset -c 2-7 bash .ci/run` on a clean clone) the pin stood at VAUX with 3.3 pA at tt (20.4 pA at fast_hot), both rails and the pin drew 0.0051 µA at tt (0.146 µA at fast_hot), and the wake took at most 1.68 µs
+   * - separate mode benches at three corners would break the 2-core CI budget
+     - medium
+     - one chained transient a corner prints every mode figure, timed at tt before its rows were written; the register's output gates were dropped and the detector's series tail units became single devices, which made every whole-regulator run cheaper
+     - the README's wall times, the 2-core one under 100 minutes; @CI@
+   * - the load step's mismatch rows draw their samples at tt, where the margin is widest
+     - medium
+     - droop_mismatch and overshoot_mismatch draw their 8 samples at fast_hot
+     - the rows themselves; in the CI run of d253146 (`taskset -c 2-7 bash .ci/run` on a clean clone) the droop spread from 125.5 to 128.8 mV and the overshoot from 109.8 to 143.3 mV (sigma 11.2 mV), both met
 
 Trimmed error budget
 --------------------

@@ -202,6 +202,28 @@ The figures here are from `signoff run signoff/macro.toml -j 3` and from `signof
 - **The macro's load step takes twice as long.** The flat extraction holds 938 devices after 1210 fingers merged into 376, and 6958 capacitors, 5570 of them couplings, among them the divider string's, which the divider's own netlist folds to gnd. One load step at tt took 102 s of ngspice on one core against 57 s for the whole-regulator load step on the blocks' extractions, so the macro's configuration runs the load step alone, at its three corners.
 - **The trim bench ran each die's trim again for every condition.** Each of its 8 mismatch samples a corner is checked at four conditions (two temperatures, two input voltages), and each condition first ran the trim search of its die by itself, though the search is set at the trim conditions and depends on the corner and the die alone. The search of one die now runs once, under a lock in the run's own folder, and the other conditions of that die read its record; a failed or garbled record is never shared. The check run prints every 20 ns where it printed every 5 ns: at tt it took 37 s against 50 s, and the windows' means moved by at most 4 µV (at 50 ns, 34 s and 17 µV).
 
+## Modes
+
+The enable pin, the VOUT detector and the register's reload are schematic blocks in the whole regulator, with wire estimates of 30 fF on ibi, on, off, rst and por_n in circuits/picorail.spice; they are drawn with power-good later. circuits/enable.spice holds the en receiver and the off switches, circuits/detector.spice the detector and its VAUX lockout, and rtl/trim_reg.sv the register. Block figures here are from `signoff sim signoff/picorail.toml enable_block` and `detector_block` at each corner, and the register's from `make netlist` and `make logic-test`; the whole-regulator figures are in the README.
+
+- **en's hysteresis came out three times too wide.** The first receiver's hysteresis leg (the PMOS that adds to the load only while off) was as strong as the load, and en had 0.24 to 0.32 V of hysteresis, its falling threshold under 0.4 V at fast_hot. At 0.45/12 µm against the 0.45/40 µm load it gives 96, 86 and 114 mV at tt, slow_cold and fast_hot, and the thresholds sit at 0.68 / 0.59 V (tt), 0.75 / 0.67 V (slow_cold) and 0.57 / 0.45 V (fast_hot), inside 0.4 to 0.8 V.
+- **The thresholds moved with the ramp.** On 0.5 µA of load the receiver's output slewed so slowly that the level read on the bench's en ramp lagged the static one by tens of mV. The load was doubled to 1.05 µA, the only current the enable block draws while on.
+- **A parameter named ln.** ngspice read a subcircuit parameter called ln as its natural-log function, and the block bench failed to parse; the parameter was renamed.
+- **The ibias switch is an NMOS.** The bias diode sits at 0.88 V with the kit's models (the plan said about 0.6 V). An hv NMOS with its gate at VAUX passes it with 5 mV of drop at 2 µA, where an hv PMOS with its gate at gnd would need the pin above its threshold. Off, the pin has nowhere to go and rises to VAUX, with only the switch's leakage flowing (a few pA at tt in the modes bench).
+- **One switched comparator released at 0.87 V at slow_cold.** The detector's first form compared VOUT with one tap that a switch moved between the trip and release levels, and at slow_cold the switch's charge and the slow comparator let it release below its trip. Two comparators, one a level, with a set-dominant NAND latch, trip at 0.903, 0.900 and 0.908 V and release at 1.058, 1.053 and 1.065 V (tt, slow_cold, fast_hot), 38 to 43 ns from VOUT crossing to the reset.
+- **A fast VAUX ramp released the reset early.** While VAUX rose, the comparators' outputs were undefined before their bias and string were up, and one read "VOUT high" for long enough to release the reset. on_n and the lockout flag now force both comparators to read VOUT low, and 53 nA sinks hold their outputs low while VOUT and the taps are both under a threshold.
+- **The lockout spread from 2.56 to 3.16 V.** Set by rhigh alone against one VGS, the level followed rhigh's ±25% corners. A PMOS VSG plus 1.5 NMOS VGS, both in moderate inversion where their drift is small, with rhigh setting the current, balance the two: the lockout rises at 2.51, 2.56 and 2.58 V and falls at 2.37, 2.44 and 2.40 V, about 0.14 V of hysteresis, under the 3.0 V of the lowest VAUX.
+- **An inferred latch with a reset became the wrong latch.** Yosys mapped the register's reset latch to a plain latch that was open whenever trim_rst_n was low, which would have loaded the pins when trim_rst_n rose. The register instantiates the kit's sg13g2_dllrq_1 instead; each holds its bit XOR 16, so a cleared bank reads code 16. The latches are open while trim_load is high or por_n is low, so a strobe loads the pins, and the release of the internal reset keeps them (the reload). A strobe now loads the code present when trim_load falls, where the flip-flops loaded it on the rising edge.
+- **A latch that borrows time reports no slack.** With the code settling while the latches are open, OpenSTA reported the paths as borrowing and gave no setup slack. The constraints make the pins settle a quarter period before either gate opens, so each path ends before the latch opens and has a slack of its own (5.02 ns setup and 0.185 ns hold at the worst of the slow and fast corners with the 5% derate).
+- **ngspice lost a latch's state as it closed.** At 1 ns steps and the default tolerances the transistor-level run of the register dropped the reloaded bit of one latch. Gear integration at reltol 1e-4 keeps it, in both circuits of that run.
+- **The RTL's flag was unknown at power-up.** The self-checking bench's model counted reloads on por_n's rising edge, and por_n started unknown; the bench now drives it low from unknown, so the model and the register both see the edge.
+- **Ten output gates cost a quarter of every run.** The first register forced code 16 on its outputs while por_n was low, with an AND or NAND on each of its ten outputs (25 cells routed). Side by side on one core each, the reload bench at tt took 79 s with it and 59 s without it, and the whole regulator spends most of its time in the register's cells (an earlier form with 61 cells cost 8 to 11 ms an iteration, against 2.6 ms with no register). Below the release level the tree mux barely conducts, so the forcing did little: the outputs now show the latches, which pass the static pins while por_n is low (16 cells: 5 dllrq_1, 6 inv_1, 3 buf_1, 1 buf_2, 1 nor2b_2). The reset test therefore prints, and does not count, the samples taken during the internal reset with the pins floating, where the code is the pins'.
+- **The no-reload fault could not be routed as first written.** A patch that only kept the latches closed through the internal reset left por_n with no path to the outputs, and the flow's report refused it, since every output must be timed against por_n. The fault now clears the latches on the internal reset instead of opening them, as a designer who forgot the reload would wire it, and times the strobe alone, so it routes; the reload bench reads 3.95% at tt on it, code 16 where 31 is on the pins.
+- **The chained modes bench would not run on large steps.** Its two millisecond-long off periods took 21,000 of 30,000 time points at 100 ns, but with a 1 µs or 0.3 µs step limit the gate failed to converge during the rail ramps at slow_cold (`tran 1u`, timestep too small at 1.97 µs), so the step stays at 100 ns.
+- **The start-up bench drove its trim pins to 31 V.** Its first pins were B sources of the form `V = {a - b} * v(vout)`, and ngspice puts a brace's value into a B source's expression unbracketed, so `{code - 2 * floor(code / 2)}` read `31 - 30 * v(vout)`: before VOUT rose, trim_code0 stood at 31 V through its 1 kΩ, and as VOUT came up the low pins fell through zero while the latches were still open (waveform of the code-31 start-up at tt, `signoff sim signoff/picorail.toml startup --corner tt`). The reload then kept 24 with VAUX first and 28 with VIN first where 31 was meant, and at code 16 the pins swinging to 16 V stopped the VAUX-first run with a timestep too small on the gate. Each bit is now a parameter of its own (`{bit0} * v(vout)`), and the same runs read back 31 and 16 with no failure.
+- **The detector cost every whole-regulator run about a third more time.** In the CI run of f6c0ecb on 6 cores (`taskset -c 2-7 bash .ci/run`, 2375 s against 2015 s for the run of 4e92bdd) the trim bench's runs were the most of it. One trim check run at tt, the same deck three ways at once on one core each, took 28.5 s as built, 20.5 s with the detector replaced by a resistor from por_n to vout, and 26.3 s with the detector's 16 series units of the bias diode (its three tail sinks) drawn as three single long devices; its loop run took 13.7 s against 8.0 s without it, most of that in finding the operating point. The sinks are now single devices: they set only the comparators' speed, and the trip, release and lockout levels moved by less than 1 mV (`signoff sim signoff/picorail.toml detector_block` at the three corners) and the mode blocks' current from 4.10 to 4.08 µA. The modes bench's three runs, the longest, started last and ran alone for the run's last 4.5 minutes; listing the bench first among the benches did not move them, since signoff starts the runs in the order of the rows, the locked rows first.
+- **The cut ibias pin reads in picoamps.** signoff took 3.3 × 10⁻⁶ µA for a figure in the wrong unit, and the bench declares it as printed.
+
 ## Model
 
 The model is described in "Model of noise and VOUT error". Its figures are from `signoff sim signoff/picorail.toml model --corner CORNER` on the extracted core.
