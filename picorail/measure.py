@@ -45,6 +45,17 @@ def read_wrdata(path, columns):
 
 # LOOP GAIN
 
+def record(time, values, what):
+    """time and values as float arrays, checked to be one matching, finite record of two or more samples."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise MeasureError(f"the record needs matching time and {what} arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("the record holds a non-finite value")
+    return time, values
+
+
 def loop_gain(v_driver_vinj, i_vinj_iinj):
     """Loop gain T from a voltage-injection and a current-injection run at one break.
 
@@ -177,12 +188,7 @@ def load_train(time, vout, light_window, heavy_window, start, period, width, cou
     that the train pumps up counts in full. An edge's window runs from its own start to the start
     of the next edge. Edges are numbered from 1.
     """
-    time = np.asarray(time, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    if time.ndim != 1 or time.shape != vout.shape or time.size < 2:
-        raise MeasureError("the record needs matching time and VOUT arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vout))):
-        raise MeasureError("the record holds a non-finite value")
+    time, vout = record(time, vout, "VOUT")
     if count < 1 or not 0 < width < period:
         raise MeasureError("the train needs at least one edge pair, each high for less than a period")
     rises = start + period * np.arange(count)
@@ -235,12 +241,7 @@ def wake(time, vout, start, stop, band=0.01, final_window=1e-6):
     until VOUT last enters the band (a fraction of the settled value) for good, interpolated between
     samples; the peak is the highest VOUT from start to stop.
     """
-    time = np.asarray(time, dtype=float)
-    vout = np.asarray(vout, dtype=float)
-    if time.ndim != 1 or time.shape != vout.shape or time.size < 2:
-        raise MeasureError("the record needs matching time and VOUT arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vout))):
-        raise MeasureError("the record holds a non-finite value")
+    time, vout = record(time, vout, "VOUT")
     if not time[0] <= start < stop - final_window <= time[-1] or stop > time[-1]:
         raise MeasureError(f"the wake from {start} to {stop} s lies outside the record")
     tail = (time >= stop - final_window) & (time <= stop)
@@ -280,12 +281,7 @@ def falling_edges(time, signal, level):
 
 def time_above(time, signal, level):
     """Total time that signal stands above level, each sample interval split where it crosses."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise MeasureError("the record needs matching time and signal arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("the record holds a non-finite value")
+    time, signal = record(time, signal, "signal")
     first, second = signal[:-1] - level, signal[1:] - level
     span = np.diff(time)
     both = (first > 0) & (second > 0)
