@@ -205,7 +205,7 @@ Review of the plan for the modes
    * - separate mode benches at three corners would break the 2-core CI budget
      - medium
      - one chained transient a corner prints every mode figure, timed at tt before its rows were written; the register's output gates were dropped and the detector's series tail units became single devices, which made every whole-regulator run cheaper
-     - the README's wall times, the 2-core one under 100 minutes; @CI@
+     - the README's wall times, the 2-core one under 100 minutes: the CI run of d253146 took 4966 s (82.8 minutes) on 2 cores (`taskset -c 0,1 bash .ci/run`) and 2144 s on 6 beside it; alone on 8 cores the run of aadfae3 took 1895 s, over the 30 minutes, with the modes bench's runs last, and the run of 1468c7a, with the mode rows first of the project's own, took 1737 s (29.0 minutes), with the same figures
    * - the load step's mismatch rows draw their samples at tt, where the margin is widest
      - medium
      - droop_mismatch and overshoot_mismatch draw their 8 samples at fast_hot

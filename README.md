@@ -154,16 +154,16 @@ make setup test     # sets up, then the tests alone: pytest and the Icarus and n
 
 The project needs `signoff`, the sign-off command installed on the machine. It runs the benches of signoff/picorail.toml at the corners of the locked limits and judges each figure. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item is on signoff/pending, and it is what the project gives today.
 
-CI must finish within 30 minutes on 8 cores and 100 minutes on 2. The eight block configurations and the macro's run beside the whole regulator's, one job each. Two whole runs of commit 4e92bdd on clean clones with an empty HOME ran at once on disjoint cores of this 8-core machine; the 2-core run started 45 s before the 6-core one, so each slowed the other for the 6-core run's 33.6 minutes:
+CI must finish within 30 minutes on 8 cores and 100 minutes on 2. The eight block configurations and the macro's run beside the whole regulator's, one job each. Two whole runs of commit d253146 on clean clones with an empty HOME ran on disjoint cores of this 8-core machine; the 2-core run started 6 minutes after the 6-core one (an earlier 2-core start, stopped, ran beside those first 6 minutes), so each slowed the other for the 6-core run's remaining 29.6 minutes. Two whole runs alone on all 8 cores followed, each on a clean clone with an empty HOME:
 
-| Run | Cores | Wall time | Verdicts |
-|---|---|---|---|
-| `taskset -c 2-7 bash .ci/run` | 6 | 2015 s (33.6 minutes) | picorail SIGNOFF OPEN (81 of 82 rows, spike_peak_down pending), the macro and the eight block configurations SIGNOFF PASS |
-| `taskset -c 0,1 bash .ci/run` | 2 | 5296 s (88.3 minutes) | the same, with the same 534 figures of the whole regulator and 3 of the macro |
+| Run | Commit | Cores | Wall time | Verdicts |
+|---|---|---|---|---|
+| `taskset -c 2-7 bash .ci/run` | d253146 | 6 | 2144 s (35.7 minutes) | picorail SIGNOFF OPEN (106 of 109 rows, spike_peak_down, lu_b_macro and wide_metal_macro pending; 4 of 4 faults caught), the eight block configurations SIGNOFF PASS, the macro SIGNOFF OPEN (all pending until its redraw) |
+| `taskset -c 0,1 bash .ci/run` | d253146 | 2 | 4966 s (82.8 minutes) | the same, with the same 607 figures of the whole regulator |
+| `bash .ci/run` | aadfae3 | 8 | 1895 s (31.6 minutes), over the 30 | the same verdicts and the same 607 figures |
+| `bash .ci/run` | 1468c7a | 8 | 1737 s (29.0 minutes) | the same verdicts and the same 607 figures |
 
-A whole `bash .ci/run` of 847bf7c (README and review table changed since 4e92bdd) on a clean clone with an empty HOME, alone on all 8 cores, took 1515 s (25.3 minutes) with the same verdicts and the same figures of the macro and of spike_peak_down.
-
-The 2-core run has 11.7 minutes to spare, where the run of e4117cd before the macro had 21 s. The trim bench now simulates each die's trim search once for its four check conditions and prints its check run every 20 ns (design notes, the macro assembled), which saves more than the macro's DRC, LVS, fault and three load steps cost: in the 6-core run the macro's DRC took 71 s, LVS 11 s, extraction 11 s, the fault 22 s and its load steps 730 s, run beside the whole regulator's benches. A trim check run, half of the CPU time, still takes about 25% longer per time step than with only the core extracted, and of the blocks the divider's extraction costs the most (design notes, the rest drawn).
+The 2-core run has 17.2 minutes to spare. The 8-core run of aadfae3 (the measurement code's record check shared, nothing simulated changed) missed the 30 minutes: signoff starts runs in the order of the rows, the locked rows first, and the modes bench's three runs of about 4 minutes, then last of the project's rows, ran alone at its end on 3 of the 8 cores. In 1468c7a the mode rows come first of the project's own, and its run above, 1.0 minute inside the 30, is the one that stands; the faults, which signoff runs after every row, took its last 2 minutes. The modes added three runs of about 4.5 minutes each on one core and the macro's DRC, LVS, fault and load steps left the run, but the enable and detector blocks made every whole-regulator run slower: a trim check run at tt, half of the CPU time, took 28.5 s with the first detector against 20.5 s with none, and 26.3 s once the detector's 16 series tail units were single devices (design notes, Modes). The 6-core run of f6c0ecb, before that change and beside a 2-core run, took 2375 s.
 
 Python runs from a venv made on Debian's own interpreter with Debian's numpy, scipy, pytest and matplotlib, so that nothing depends on HOME.
 

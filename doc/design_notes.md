@@ -221,7 +221,7 @@ The enable pin, the VOUT detector and the register's reload are schematic blocks
 - **The no-reload fault could not be routed as first written.** A patch that only kept the latches closed through the internal reset left por_n with no path to the outputs, and the flow's report refused it, since every output must be timed against por_n. The fault now clears the latches on the internal reset instead of opening them, as a designer who forgot the reload would wire it, and times the strobe alone, so it routes; the reload bench reads 3.95% at tt on it, code 16 where 31 is on the pins.
 - **The chained modes bench would not run on large steps.** Its two millisecond-long off periods took 21,000 of 30,000 time points at 100 ns, but with a 1 µs or 0.3 µs step limit the gate failed to converge during the rail ramps at slow_cold (`tran 1u`, timestep too small at 1.97 µs), so the step stays at 100 ns.
 - **The start-up bench drove its trim pins to 31 V.** Its first pins were B sources of the form `V = {a - b} * v(vout)`, and ngspice puts a brace's value into a B source's expression unbracketed, so `{code - 2 * floor(code / 2)}` read `31 - 30 * v(vout)`: before VOUT rose, trim_code0 stood at 31 V through its 1 kΩ, and as VOUT came up the low pins fell through zero while the latches were still open (waveform of the code-31 start-up at tt, `signoff sim signoff/picorail.toml startup --corner tt`). The reload then kept 24 with VAUX first and 28 with VIN first where 31 was meant, and at code 16 the pins swinging to 16 V stopped the VAUX-first run with a timestep too small on the gate. Each bit is now a parameter of its own (`{bit0} * v(vout)`), and the same runs read back 31 and 16 with no failure.
-- **The detector cost every whole-regulator run about a third more time.** In the CI run of f6c0ecb on 6 cores (`taskset -c 2-7 bash .ci/run`, 2375 s against 2015 s for the run of 4e92bdd) the trim bench's runs were the most of it. One trim check run at tt, the same deck three ways at once on one core each, took 28.5 s as built, 20.5 s with the detector replaced by a resistor from por_n to vout, and 26.3 s with the detector's 16 series units of the bias diode (its three tail sinks) drawn as three single long devices; its loop run took 13.7 s against 8.0 s without it, most of that in finding the operating point. The sinks are now single devices: they set only the comparators' speed, and the trip, release and lockout levels moved by less than 1 mV (`signoff sim signoff/picorail.toml detector_block` at the three corners) and the mode blocks' current from 4.10 to 4.08 µA. The modes bench's three runs, the longest, started last and ran alone for the run's last 4.5 minutes; listing the bench first among the benches did not move them, since signoff starts the runs in the order of the rows, the locked rows first.
+- **The detector cost every whole-regulator run about a third more time.** In the CI run of f6c0ecb on 6 cores (`taskset -c 2-7 bash .ci/run`, 2375 s against 2015 s for the run of 4e92bdd) the trim bench's runs were the most of it. One trim check run at tt, the same deck three ways at once on one core each, took 28.5 s as built, 20.5 s with the detector replaced by a resistor from por_n to vout, and 26.3 s with the detector's 16 series units of the bias diode (its three tail sinks) drawn as three single long devices; its loop run took 13.7 s against 8.0 s without it, most of that in finding the operating point. The sinks are now single devices: they set only the comparators' speed, and the trip, release and lockout levels moved by less than 1 mV (`signoff sim signoff/picorail.toml detector_block` at the three corners) and the mode blocks' current from 4.10 to 4.08 µA. The modes bench's three runs, the longest, started last and ran alone for the run's last 4.5 minutes; listing the bench first among the benches did not move them, since signoff starts the runs in the order of the rows, the locked rows first. Alone on 8 cores that tail took the whole CI run of aadfae3 to 1895 s, over its 30 minutes; the mode rows now come first of the project's own rows, so the three runs start while the other project rows run (README, Sign-off).
 - **The cut ibias pin reads in picoamps.** signoff took 3.3 × 10⁻⁶ µA for a figure in the wrong unit, and the bench declares it as printed.
 
 ## Model
