@@ -43,8 +43,6 @@ def read_wrdata(path, columns):
     return x, values
 
 
-# LOOP GAIN
-
 def record(time, values, what):
     """time and values as float arrays, checked to be one matching, finite record of two or more samples."""
     time = np.asarray(time, dtype=float)
@@ -55,6 +53,8 @@ def record(time, values, what):
         raise MeasureError("the record holds a non-finite value")
     return time, values
 
+
+# LOOP GAIN
 
 def loop_gain(v_driver_vinj, i_vinj_iinj):
     """Loop gain T from a voltage-injection and a current-injection run at one break.
