@@ -188,8 +188,8 @@ Review of the plan for the modes
      - Test or run
    * - the reload and trim_rst_n fight: dc makes code 16 with trim_rst_n low and 00000 on the pins, and a reload after any reset would leave it at code 0
      - high
-     - trim_rst_n low clears the latches to 16 and blocks the reload, and its release loads nothing; the reload happens only at the internal reset's release; benches that mean code 16 put 10000 on the pins with trim_rst_n high
-     - dc and the trim bench print the code read back (rows dc_code, trim_untrimmed_code and trim_code_read, 16); the Icarus benches release the internal reset before, during and after trim_rst_n low (make logic-test, 0 failures)
+     - trim_rst_n low clears the latches to 16 and blocks the reload; released with VOUT up and trim_load low it loads nothing, released while the internal reset is held or trim_load is high it lets the pins' code in; the reload happens only at the internal reset's release; benches that mean code 16 put 10000 on the pins with trim_rst_n high
+     - dc and the trim bench print the code read back (rows dc_code, trim_untrimmed_code and trim_code_read, 16); the Icarus benches release the internal reset before, during and after trim_rst_n low (make logic-test, 0 failures); no bench releases trim_rst_n while the internal reset is held
    * - a reset at the cells' lowest characterised voltage fires on every load step, and a release from vref alone fires early in the VIN-first start-up
      - high
      - trip near 0.9 V with no filter and release near 1.05 V, both ratios of vref, only with VAUX above its lockout; the reload shown on transistors at slow_cold at the release level

@@ -115,7 +115,7 @@ def test_blackbox_begins_with_one_sentence():
 
 
 @pytest.mark.parametrize("old, new, problem", [
-    ("  input  logic trim_load,   // rising edge loads trim_code\n", "", "lacks trim_load"),
+    ("  input  logic trim_load,   // high: follows trim_code; the code at its fall is kept\n", "", "lacks trim_load"),
     ("  inout  wire  vin,", "  inout  wire  vin,\n  inout  wire  vbat,", "extra vbat"),
     ("trim_rst_n,\n", "trim_rstn,\n", "lacks trim_rst_n"),
     ("inout  wire  vref,", "input  logic vref,", "vref is input, expected inout"),

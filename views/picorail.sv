@@ -13,7 +13,7 @@ module picorail (
   input  logic trim_code2,
   input  logic trim_code1,
   input  logic trim_code0,
-  input  logic trim_load,   // rising edge loads trim_code
+  input  logic trim_load,   // high: follows trim_code; the code at its fall is kept
   input  logic trim_rst_n,
   input  logic en           // high runs the regulator, open or low turns it off
 );

@@ -180,10 +180,10 @@ Python runs from a venv made on Debian's own interpreter with Debian's numpy, sc
 | ibias | input | 2 µA sunk | bias current |
 | trim_code[4:0] | digital in | vout levels | code 0 to 31, a higher code gives a higher VOUT; static, the code the register reloads |
 | trim_load | digital in | vout levels | while high the register follows trim_code, and the code present when it falls is kept |
-| trim_rst_n | digital in | vout levels | asynchronous, low sets code 16 and blocks the reload; its release loads nothing |
+| trim_rst_n | digital in | vout levels | asynchronous, low sets code 16 and blocks the reload; released with VOUT up and trim_load low it loads nothing, released while the internal reset is held or trim_load is high it lets the pins' code in |
 | en | digital in | 1.2 V to VAUX logic | threshold 0.4 to 0.8 V with hysteresis, floating reads off; low turns the regulator off |
 
-The trim register is supplied from vout, so it loses its code whenever VOUT collapses: en low, a VIN brown-out or dropout while VAUX stays up, or a power-up. A detector on VAUX holds the register's internal reset while VOUT is below about 0.9 V (no filter) until it rises above about 1.05 V, both levels taken from vref, and only with VAUX above its lockout (about 2.5 V) and en high. While the reset is held the register's latches pass the pins, and its release keeps them, so VOUT returns to the code on trim_code by itself, once, after every collapse. The pins must therefore hold the logged code, at VOUT levels, whenever VOUT is up; trim_rst_n is tied high in use. Holding trim_rst_n low forces code 16 and blocks the reload, and its release loads nothing; trim_load loads a new code without a collapse. The load step never trips the detector (its lowest VOUT is about 1.01 V at code 0 and fast_hot). The release levels follow vref, so where vref ramps with VAUX a VIN-first start-up releases the reset at a lower VOUT (Results).
+The trim register is supplied from vout, so it loses its code whenever VOUT collapses: en low, a VIN brown-out or dropout while VAUX stays up, or a power-up. A detector on VAUX holds the register's internal reset while VOUT is below about 0.9 V (no filter) until it rises above about 1.05 V, both levels taken from vref, and only with VAUX above its lockout (about 2.5 V) and en high. While the reset is held the register's latches pass the pins, and its release keeps them, so VOUT returns to the code on trim_code by itself, once, after every collapse. The pins must therefore hold the logged code, at VOUT levels, whenever VOUT is up; trim_rst_n is tied high in use. Holding trim_rst_n low forces code 16 and blocks the reload. Its release loads nothing once VOUT is up and trim_load is low; released while the internal reset is still held (power-up, brown-out, collapse, en low) or while trim_load is high, it lets the open latches take the pins, and that code is kept. trim_load loads a new code without a collapse. The load step never trips the detector (its lowest VOUT is about 1.01 V at code 0 and fast_hot). The release levels follow vref, so where vref ramps with VAUX a VIN-first start-up releases the reset at a lower VOUT (Results).
 
 With en low the bias, the error amplifier and the spike path draw nothing, the ibias pin is cut off (it rises to the integrator's source rail, at most VAUX, with only leakage flowing), the gate is pulled to gnd and vout is discharged through about 3 kΩ. On en rising VOUT returns to its trimmed value within 20 µs and never above 1.32 V.
 

@@ -31,7 +31,7 @@ The macro as last drawn is 325.75 × 243.0 µm (0.0792 mm²); it predates en, th
 | ibias | input | 2 µA into the pin | bias current from vaux |
 | trim_code[4:0] | digital input | vout levels | trim code, a higher code gives a higher VOUT; held static, it is reloaded after every collapse of VOUT |
 | trim_load | digital input | vout levels | while high the register follows trim_code; the code present when it falls is kept |
-| trim_rst_n | digital input | vout levels | asynchronous, low sets code 16 and blocks the reload; its release loads nothing; tied high in use |
+| trim_rst_n | digital input | vout levels | asynchronous, low sets code 16 and blocks the reload; released with VOUT up and trim_load low it loads nothing, released while the internal reset is held or trim_load is high it lets the pins' code in; tied high in use |
 | en | digital input | 1.2 V to VAUX logic | threshold 0.4 to 0.8 V with hysteresis; floating reads off; low turns the regulator off |
 
 The register is supplied from vout, so it loses its code whenever VOUT collapses: en low, a VIN brown-out or dropout while VAUX stays up, or a power-up. An internal detector on VAUX holds the register's reset while VOUT is below about 0.9 V and releases it above about 1.05 V (both from vref, and only with VAUX above its lockout of about 2.5 V and en high); on release the register keeps the code on trim_code, so VOUT comes back at the logged code by itself. Hold the logged code on trim_code, at vout levels, whenever VOUT is up. Code 16 (trim_rst_n low) gives 1.2 V within the untrimmed spread below. The release levels follow vref: where vref ramps with VAUX, as in the start-up benches, a VIN-first start-up releases the reset at a lower VOUT, 0.97 V at fast_hot and 1.03 V at tt in the CI run of commit d253146, and the register reloaded its code in every such run.
